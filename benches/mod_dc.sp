@@ -1,0 +1,31 @@
+mod_dc whole modulator at a DC input
+.include cells/integ1.spice
+.include cells/integ2.spice
+.include cells/flash.spice
+.include cells/dac1.spice
+.include cells/baftrim.spice
+.include benches/modulator_board.inc
+.include benches/randomizer_cosim.inc
+
+* Use KLU, device bypass and reltol 2e-3 for speed, and Gear integration, because the trapezoidal
+* rule rang on the logic nodes and flipped latches.
+.option reltol=2e-3 klu bypass=1 method=gear
+
+* differential DC input around vcm through the source's 100 ohm
+vinp inp_source 0 {vdd/2 + vin_dc/2}
+rinp inp_source inp 100
+vinn inn_source 0 {vdd/2 - vin_dc/2}
+rinn inn_source inn 100
+
+* four reset cycles, 32 to settle, 128 averaged
+.control
+set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points
+set xtrtol=7
+save v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n)
+tran 10n 64.0625u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.txt v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n)
+.endc
+.end

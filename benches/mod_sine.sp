@@ -1,0 +1,31 @@
+mod_sine whole modulator with a -6 dBFS, 20 kHz sine
+.include cells/integ1.spice
+.include cells/integ2.spice
+.include cells/flash.spice
+.include cells/dac1.spice
+.include cells/baftrim.spice
+.include benches/modulator_board.inc
+.include benches/randomizer_cosim.inc
+
+* Use KLU, device bypass and reltol 2e-3 for speed, and Gear integration, because the trapezoidal
+* rule rang on the logic nodes and flipped latches.
+.option reltol=2e-3 klu bypass=1 method=gear
+
+* 0.5012 V differential peak, two whole periods in the 256 fitted cycles
+vinp inp_source 0 sin({vdd/2} 0.2506 20k)
+rinp inp_source inp 100
+vinn inn_source 0 sin({vdd/2} -0.2506 20k)
+rinn inn_source inn 100
+
+* four reset cycles, 12 to settle, 256 fitted
+.control
+set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points
+set xtrtol=7
+save v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n) v(inp) v(inn)
+tran 10n 106.25u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.txt v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n) v(inp) v(inn)
+.endc
+.end

@@ -1,0 +1,59 @@
+* modulator bench board
+
+* supplies
+vdda vdda_source 0 {vdd}
+rdda vdda_source vdda 0.5
+cdda vdda 0 1n
+vddd vddd_source 0 {vdd}
+rddd vddd_source vddd 0.5
+cddd vddd 0 1n
+
+* references through the reference buffer's output impedance, off-chip decoupling
+vrefp refp_source 0 {vdd/2 + 4/7}
+rrefp refp_source refp 50
+crefp refp 0 100p
+vrefn refn_source 0 {vdd/2 - 4/7}
+rrefn refn_source refn 50
+crefn refn 0 100p
+vvcm vcm_source 0 {vdd/2}
+rvcm vcm_source vcm 50
+cvcm vcm 0 100p
+
+* two phases, 185 ns high with 10 ns gaps
+vphi1 phi1_source 0 pulse(0 {vdd} 2n 1n 1n 183n 390.625n)
+rphi1 phi1_source phi1 100
+vphi2 phi2_source 0 pulse(0 {vdd} 197.3125n 1n 1n 183n 390.625n)
+rphi2 phi2_source phi2 100
+
+* breakpoints every 1 ns while the flash latches decide
+* The latches decide 30 to 45 ns after phi1 rises, on nodes whose charge lies below ngspice's
+* charge tolerance, and a single time step across a decision left them in a random state. The
+* breakpoints hold the step at 1 ns or less there; the source drives only its own resistor.
+vdecide decide 0 pwl(0 0 26n 0m 27n 1m 28n 0m 29n 1m 30n 0m 31n 1m 32n 0m 33n 1m 34n 0m 35n 1m 
++ 36n 0m 37n 1m 38n 0m 39n 1m 40n 0m 41n 1m 42n 0m 43n 1m 44n 0m 45n 1m 46n 0m 47n 1m 48n 0m 
++ 49n 1m 50n 0m 51n 1m 390.625n 0) r=0
+rdecide decide 0 1k
+
+* reset for four cycles, released in the gap before a phase 1
+vrst rst_source 0 pwl(0 {vdd} 1.5575u {vdd} 1.5585u 0)
+rrst rst_source rst 100
+
+* input zero off, every trim at mid-code 128
+rzero zero 0 1k
+rtrimhi trimhi vddd 1k
+rtrimlo trimlo 0 1k
+
+* modulator, its output loaded by the decimator's inputs
+xdut vdda 0 vddd 0 inp inn refp refn vcm phi1 phi2 rst zero
++ sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo
++ trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo trimhi trimlo trimlo trimlo trimlo trimlo trimlo trimlo
++ t6 t5 t4 t3 t2 t1 t0
++ baftrim
+ct6 t6 0 20f
+ct5 t5 0 20f
+ct4 t4 0 20f
+ct3 t3 0 20f
+ct2 t2 0 20f
+ct1 t1 0 20f
+ct0 t0 0 20f

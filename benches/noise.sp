@@ -1,0 +1,125 @@
+* ota1 noise in its integrating-phase network
+.include cells/dac1.spice
+.include cells/integ2.spice
+
+.param ph1=0 ph2=1
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vcms vcms 0 {vdd/2}
+rcm vcms vcm 50
+ccm vcm 0 100p
+vrefps vrefps 0 {vdd/2+4/7}
+rrefp vrefps refp 50
+crefp refp 0 100p
+vrefns vrefns 0 {vdd/2-4/7}
+rrefn vrefns refn 50
+crefn refn 0 100p
+
+* bias, with ota2's bias diode on ib2
+xbias vdda 0 ib ib2 vcmi bias
+xd2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* input at zero
+vinps inps 0 dc {vdd/2} ac {ph1}
+rinp inps inp 100
+vinns inns 0 dc {vdd/2} ac {-ph1}
+rinn inns inn 100
+
+* phases held static, one state per analysis
+vp1 p1s 0 {vdd*ph1}
+rp1 p1s p1 100
+vp1b p1bs 0 {vdd*ph2}
+rp1b p1bs p1b 100
+vp1d p1ds 0 {vdd*ph1}
+rp1d p1ds p1d 100
+vp1db p1dbs 0 {vdd*ph2}
+rp1db p1dbs p1db 100
+vp2 p2s 0 {vdd*ph2}
+rp2 p2s p2 100
+vp2b p2bs 0 {vdd*ph1}
+rp2b p2bs p2b 100
+vp2d p2ds 0 {vdd*ph2}
+rp2d p2ds p2d 100
+vp2db p2dbs 0 {vdd*ph1}
+rp2db p2dbs p2db 100
+
+* static logic levels, lines all at n, no swap, trims at mid-code
+vhi his 0 {vdd}
+rhi his hi 100
+vlo los 0 0
+rlo los lo 100
+
+* dac1 on the top plates
+xdac vdda 0 vddd 0 inp inn refp refn vcm vcmi topp topn lo p1 p1b p1d p1db p2 p2b p2d p2db
++ lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo
++ hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
++ hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
++ dac1
+cw_topp topp 0 60f
+cw_topn topn 0 60f
+
+* ota1 in a copy of integ1's network, which must follow cells/integ1.spice
+* vser in series with ota1's inp is the input that noise is referred to
+vser sp ap dc 0 ac 1
+* Cs1 is measured from the current that its top plates return to vcmi in phase 1
+vcsp vcmip vcmi 0
+vcsn vcmin vcmi 0
+vsern sn an dc 0
+xdut vdda 0 ap an y1p y1n vcm ib p1 p1b p2 p2b ota1
+xcip sn y1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcin sp y1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xt1p topp p1 vcmip 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1n topn p1 vcmin 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2p topp p2 sn 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2n topn p2 sp 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsp sn lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsn sp lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrss sn lo sp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsy y1p lo y1n 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrsyp y1p hi y1n vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+cw_sn sn 0 30f
+cw_sp sp 0 30f
+cw_y1p y1p 0 70f
+cw_y1n y1n 0 70f
+
+* integ2's input network as the load, its summing nodes held at vcmi
+xnext vdda 0 y1p y1n vcm vcm nsp nsn refp refn vcm vcmi lo lo lo hi hi hi hi
++ p1 p1b p1d p1db p2 p2b p2d p2db lo integ2_network
+vnsp nsp vcmi 0
+vnsn nsn vcmi 0
+
+* dc paths for nodes that only capacitors hold
+* The inductors are open at every analysed frequency. cmfb gets the level its switched capacitors settle to.
+lsp sp vcmi 1e12
+lsn sn vcmi 1e12
+ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(ib) - v(vcm)'
+rcm1 cmset cmser 1e9
+lcm1 cmser xdut.cmfb 1e12
+
+.control
+set num_threads=1
+set filetype=ascii
+set wr_singlescale
+set wr_vecnames
+
+* integrating phase: noise at the output for the band, at the top plates for what is sampled
+op
+noise v(y1p,y1n) vser dec 10 10 1g 1
+write noise_out.raw noise1.all
+noise v(topp,topn) vser dec 10 10 1g 1
+write noise_top.raw noise3.all
+
+* sampling phase: Cs1 from the top-plate current at 1 kHz
+alterparam ph1=1
+alterparam ph2=0
+reset
+save i(vcsp) i(vcsn)
+ac lin 1 1k 1k
+let cs_p = mag(i(vcsp))/(2*pi*1e3)
+let cs_n = mag(i(vcsn))/(2*pi*1e3)
+wrdata noise_cs.dat cs_p cs_n
+.endc
+.end

@@ -1,0 +1,217 @@
+* ota1 loop gain in both phases
+.include cells/dac1.spice
+.include cells/integ2.spice
+
+.param ph1=0 ph2=1
+.param vdm=0 idm=0 vcm_inj=0 icm_inj=0
+
+* supplies and references
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vcms vcms 0 {vdd/2}
+rcm vcms vcm 50
+ccm vcm 0 100p
+vrefps vrefps 0 {vdd/2+4/7}
+rrefp vrefps refp 50
+crefp refp 0 100p
+vrefns vrefns 0 {vdd/2-4/7}
+rrefn vrefns refn 50
+crefn refn 0 100p
+
+* bias, with ota2's bias diode on ib2
+xbias vdda 0 ib ib2 vcmi bias
+xd2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* input at zero
+vinps inps 0 {vdd/2}
+rinp inps inp 100
+vinns inns 0 {vdd/2}
+rinn inns inn 100
+
+* phases held static, one state per analysis
+vp1 p1s 0 {vdd*ph1}
+rp1 p1s p1 100
+vp1b p1bs 0 {vdd*ph2}
+rp1b p1bs p1b 100
+vp1d p1ds 0 {vdd*ph1}
+rp1d p1ds p1d 100
+vp1db p1dbs 0 {vdd*ph2}
+rp1db p1dbs p1db 100
+vp2 p2s 0 {vdd*ph2}
+rp2 p2s p2 100
+vp2b p2bs 0 {vdd*ph1}
+rp2b p2bs p2b 100
+vp2d p2ds 0 {vdd*ph2}
+rp2d p2ds p2d 100
+vp2db p2dbs 0 {vdd*ph1}
+rp2db p2dbs p2db 100
+
+* static logic levels, lines all at n, no swap, trims at mid-code
+vhi his 0 {vdd}
+rhi his hi 100
+vlo los 0 0
+rlo los lo 100
+
+* dac1 on the top plates
+xdac vdda 0 vddd 0 inp inn refp refn vcm vcmi topp topn lo p1 p1b p1d p1db p2 p2b p2d p2db
++ lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo
++ hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
++ hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
++ dac1
+cw_topp topp 0 60f
+cw_topn topn 0 60f
+
+* ota1 in a copy of integ1's network, which must follow cells/integ1.spice
+xdut vdda 0 sp sn outp outn vcm ib p1 p1b p2 p2b ota1
+xcip sn y1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xcin sp y1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+xt1p topp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1n topn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2p topp p2 sn 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2n topn p2 sp 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsp sn lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsn sp lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrss sn lo sp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsy y1p lo y1n 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrsyp y1p hi y1n vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+cw_sn sn 0 30f
+cw_sp sp 0 30f
+cw_y1p y1p 0 70f
+cw_y1n y1n 0 70f
+
+* integ2's input network as the load, its summing nodes held at vcmi
+xnext vdda 0 y1p y1n vcm vcm nsp nsn refp refn vcm vcmi lo lo lo hi hi hi hi
++ p1 p1b p1d p1db p2 p2b p2d p2db lo integ2_network
+vnsp nsp vcmi 0
+vnsn nsn vcmi 0
+
+* loop break at the outputs
+* Tian's method, with a series voltage and a shunt current injection at the same node in two runs.
+vtp y1p outp dc 0 ac {vdm+vcm_inj}
+vtn y1n outn dc 0 ac {-vdm+vcm_inj}
+itp 0 y1p dc 0 ac {idm+icm_inj}
+itn 0 y1n dc 0 ac {-idm+icm_inj}
+
+* common-mode sense copies on the network side of the break
+* In the common-mode runs ota1's own sense and refresh capacitors are set to zero with alter
+* and these copies take their place, so the CMFB loop also crosses the break.
+xksa y1p xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xksb y1n xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xkra y1p xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xkrb y1n xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* dc paths for nodes that only capacitors hold
+* The inductors are open at every analysed frequency. cmfb gets the level its switched capacitors settle to.
+lsp sp vcmi 1e12
+lsn sn vcmi 1e12
+ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(ib) - v(vcm)'
+rcm1 cmset cmser 1e9
+lcm1 cmser xdut.cmfb 1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(y1p) v(y1n) v(outp) v(outn) v(sp) v(sn) i(vtp) i(vtn) v(xdut.tail) v(vdda) v(vcm) @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+
+* phase 2, differential
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+op
+let tail_margin = 1000*(v(vdda) - v(xdut.tail) - @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
+echo "tail_margin_mv = $&tail_margin"
+let outcm_err = 1000*((v(outp) + v(outn))/2 - v(vcm))
+echo "outcm_err_mv = $&outcm_err"
+alterparam vdm=1
+reset
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac dec 20 10 1g
+alterparam vdm=0
+alterparam idm=1
+reset
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac dec 20 10 1g
+
+* phase 2, common mode
+alterparam idm=0
+alterparam vcm_inj=1
+reset
+alter c.xdut.xcsa.c1 c=1e-21
+alter c.xdut.xcsb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac dec 20 10 1g
+alterparam vcm_inj=0
+alterparam icm_inj=1
+reset
+alter c.xdut.xcsa.c1 c=1e-21
+alter c.xdut.xcsb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac dec 20 10 1g
+
+* phase 1, differential
+alterparam icm_inj=0
+alterparam ph1=1
+alterparam ph2=0
+alterparam vdm=1
+reset
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac dec 20 10 1g
+alterparam vdm=0
+alterparam idm=1
+reset
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac dec 20 10 1g
+
+* phase 1, common mode, refresh capacitors across the sense capacitors
+alterparam idm=0
+alterparam vcm_inj=1
+reset
+alter c.xdut.xcsa.c1 c=1e-21
+alter c.xdut.xcsb.c1 c=1e-21
+alter c.xdut.xcra.c1 c=1e-21
+alter c.xdut.xcrb.c1 c=1e-21
+ac dec 20 10 1g
+alterparam vcm_inj=0
+alterparam icm_inj=1
+reset
+alter c.xdut.xcsa.c1 c=1e-21
+alter c.xdut.xcsb.c1 c=1e-21
+alter c.xdut.xcra.c1 c=1e-21
+alter c.xdut.xcrb.c1 c=1e-21
+ac dec 20 10 1g
+
+* injection data for the post script
+let dm2_amp = (ac1.v(outp)-ac1.v(outn))/2
+let dm2_net = (ac1.v(y1p)-ac1.v(y1n))/2
+let dm2_i = (ac2.i(vtp)-ac2.i(vtn))/2
+let gain2 = (ac1.v(outp)-ac1.v(outn))/(ac1.v(sp)-ac1.v(sn))
+let cm2_amp = (ac3.v(outp)+ac3.v(outn))/2
+let cm2_net = (ac3.v(y1p)+ac3.v(y1n))/2
+let cm2_i = (ac4.i(vtp)+ac4.i(vtn))/2
+let dm1_amp = (ac5.v(outp)-ac5.v(outn))/2
+let dm1_net = (ac5.v(y1p)-ac5.v(y1n))/2
+let dm1_i = (ac6.i(vtp)-ac6.i(vtn))/2
+let gain1 = (ac5.v(outp)-ac5.v(outn))/(ac5.v(sp)-ac5.v(sn))
+let cm1_amp = (ac7.v(outp)+ac7.v(outn))/2
+let cm1_net = (ac7.v(y1p)+ac7.v(y1n))/2
+let cm1_i = (ac8.i(vtp)+ac8.i(vtn))/2
+wrdata ota1_loop.dat dm2_amp dm2_net dm2_i gain2 cm2_amp cm2_net cm2_i dm1_amp dm1_net dm1_i gain1 cm1_amp cm1_net cm1_i
+.endc
+.end

@@ -1,0 +1,50 @@
+# ota1 loop figures from the injection runs
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.breakloop import double_injection  # noqa: E402
+from measure.loopgain import loop_figures  # noqa: E402
+from measure.spicedata import read_wrdata  # noqa: E402
+
+
+def loop(vectors, name):
+    """Return ratio of one loop from its voltage and current runs."""
+    current = vectors[f"{name}_i"]
+    return double_injection(vectors[f"{name}_amp"], vectors[f"{name}_net"], current, 1 - current)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "ota1_loop.dat")
+    print(f"reading {path}")
+    freq, vectors = read_wrdata(path)
+
+    # differential and common-mode loops of both phases
+    figures = {}
+    for name in ("dm1", "dm2", "cm1", "cm2"):
+        figures[name] = loop_figures(freq, loop(vectors, name))
+        print(f"{name}: crossover {figures[name]['ugf_hz'] / 1e6:.2f} MHz, margin {figures[name]['pm_deg']:.1f} deg")
+
+    # op-amp gain at the lowest frequency, the smaller of the two loads
+    gains = [vectors["gain1"][0], vectors["gain2"][0]]
+    for gain in gains:
+        if not np.isfinite(gain) or gain.real <= 0:
+            raise ValueError(f"ota1 gain {gain} is not a positive real number at {freq[0]} Hz")
+    gain_db = min(20 * np.log10(abs(gain)) for gain in gains)
+
+    print(f"gain_db = {gain_db:.2f}")
+    print(f"pm_deg = {min(figures['dm1']['pm_deg'], figures['dm2']['pm_deg']):.2f}")
+    print(f"cm_pm_deg = {min(figures['cm1']['pm_deg'], figures['cm2']['pm_deg']):.2f}")
+    print(f"pm_phi1_deg = {figures['dm1']['pm_deg']:.2f}")
+    print(f"pm_phi2_deg = {figures['dm2']['pm_deg']:.2f}")
+    print(f"ugf_mhz = {figures['dm2']['ugf_hz'] / 1e6:.3f}")
+    print(f"ugf_phi1_mhz = {figures['dm1']['ugf_hz'] / 1e6:.3f}")
+    print(f"cm_ugf_mhz = {min(figures['cm1']['ugf_hz'], figures['cm2']['ugf_hz']) / 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,141 @@
+* ota1 two-stage op-amp
+
+.subckt ota1 vdda vssa inp inn outp outn vcm ib p1 p1b p2 p2b
+
+* bias diode on the ib pin
+* 6/2, 10 uA, every PMOS mirror below copies its density
+xpb ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* sink bias
+* 6/2, one 10 uA copy of the ib diode
+xpn1 vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* two 5.34/8 in series, the folding sinks at 10 uA
+xnb1 vbn vbn nb1 vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
+xnb1s nb1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
+
+* output sink bias
+* 6/2, 10 uA
+xpn2 vbn2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 4.08/2 diode, 1/12 of the output sinks
+xnb2 vbn2 vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.08 l=2 nf=1 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
+
+* cascode bias
+* 6/2, 10 uA
+xpn3 vbnc ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 2.86/0.5, the cascodes at 10 uA
+xncr vbnc vbnc ncr vssa sky130_fd_pr__nfet_01v8 w=2.86 l=0.5 nf=1 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
+* 0.5/90, about 59 kohm, holds the folding nodes near 0.6 V
+xrnc ncr vssa vssa sky130_fd_pr__res_high_po w=0.5 l=90
+
+* top source bias
+* two 5.34/8 in series, 10 uA from the sink bias
+xnp3 vbp3 vbn np3 vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
+xnp3s np3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
+* 12/8 lvt diode, 1/3.5 of the top sources
+xpb3 vbp3 vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* tail
+* 64/2, 100 uA, 0.27 V saturation, about 0.35 V of margin above it at ss_cold
+xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* input pair
+* 73/5 lvt, 365 um2 each for 0.8 mV pair offset sigma, gm/Id near 6 for slewing
+* The pair is lvt because a standard pfet at 0.3 V input leaves no room for the tail at ss_cold.
+xinp fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
+xinn fb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
+
+* folding sinks
+* two 35.4/8 in series (L = 16), 67 uA, large area for low flicker noise
+xsa fa vbn sa vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xsas sa vbn vssa vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xsb fb vbn sb vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xsbs sb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+* 4.53/8, 17 uA under common-mode control
+xsca fa vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+xscb fb vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+
+* cascodes
+* 10/0.5, 35 uA
+xnca o1a vbnc fa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xncb o1b vbnc fb vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* top sources
+* 42/8 lvt, 35 uA at 0.4 V saturation, fits under o1 at ss_cold
+xta o1a vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+xtb o1b vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+
+* common-mode control
+* The control node drives the sinks through a mirror, because the second stage inverts once more.
+* 10.2/2, 17 uA at the ib diode's density, so cmfb rests at the ib level
+xmc vmd cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=10.2 l=2 nf=1 ad=2.958 as=2.958 pd=20.98 ps=20.98
+* 4.53/8 diode, 1:1 with each controlled sink
+xmd vmd vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+
+* output stage
+* 30/0.5 lvt, 130 uA, puts o1 about 0.7 V below vdda
+xoa outp o1a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xob outn o1b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 49/2, 12 times the vbn2 diode, 0.28 V saturation for the 0.34 V low swing
+xsoa outp vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=49 l=2 nf=1 ad=14.21 as=14.21 pd=98.58 ps=98.58
+xsob outn vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=49 l=2 nf=1 ad=14.21 as=14.21 pd=98.58 ps=98.58
+
+* Miller compensation
+* 1/8, about 3 kohm, puts the zero past the crossover
+xrza o1a za vssa sky130_fd_pr__res_high_po w=1 l=8
+xrzb o1b zb vssa sky130_fd_pr__res_high_po w=1 l=8
+* 29.85 um square, 1.8 pF, about 11 MHz loop crossover in phase 2 at tt
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+
+* switched-capacitor common-mode feedback
+* 8.5 um square, 150 fF sense
+xcsa outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcsb outn cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* 12.1 um square, 300 fF refresh, twice the sense so the loop settles in a few cycles
+xcra rao rac sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcrb rbo rbc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+* refresh caps across the sense caps in phase 1
+* minimum lvt pairs, a few kohm at mid-rail at ss_cold
+xs1a rao p1 outp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1ap rao p1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b rbo p1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bp rbo p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2a rac p1 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2ap rac p1b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2b rbc p1 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bp rbc p1b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* refresh to vcm and the ib level in phase 2
+* minimum lvt pairs
+xs3a rao p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3ap rao p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3b rbo p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3bp rbo p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4a rac p2 ib vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4ap rac p2b ib vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4b rbc p2 ib vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4bp rbc p2b ib vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* control node tie while both phases are low
+* The tie gives cmfb a DC path at the operating point (t = 0, both phases low), which a purely
+* capacitive CMFB lacks. Its resistor keeps the pull in each 10 ns gap small, and the switches are
+* minimum size so that their charge kick on cmfb stays near 1 mV.
+* 0.35/108, about 100 kohm
+xrgt cmfb gr vssa sky130_fd_pr__res_high_po w=0.35 l=108
+* minimum switches
+xgt1 gr p1b gt vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgt2 gt p2b ib vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* est. wire
+cw_o1a o1a vssa 5f
+cw_o1b o1b vssa 5f
+cw_fa fa vssa 5f
+cw_fb fb vssa 5f
+cw_tail tail vssa 10f
+cw_vmd vmd vssa 5f
+cw_cmfb cmfb vssa 10f
+cw_outp outp vssa 20f
+cw_outn outn vssa 20f
+
+.ends ota1

@@ -1,0 +1,94 @@
+# Butterfly routing check of dac1
+import numpy as np
+
+LINES = 8
+STAGES = 3
+
+
+def butterfly(thermometer, select):
+    """Line state that each unit takes: +1 on p, -1 on n, 0 on the null line.
+
+    thermometer holds t0..t6 and select sel0..sel11, as 0 or 1. Stage s pairs
+    the lines that differ in bit s of their index, cell c is the c-th pair in
+    order of the lower index, and it swaps its lines when sel[4s + c] is 1.
+    """
+    if len(thermometer) != LINES - 1 or len(select) != 4 * STAGES:
+        raise ValueError("need seven thermometer bits and twelve select bits")
+    if any(bit not in (0, 1) for bit in list(thermometer) + list(select)):
+        raise ValueError("bits must be 0 or 1")
+    lines = [1 if bit else -1 for bit in thermometer] + [0]
+    for stage in range(STAGES):
+        lower = [index for index in range(LINES) if not index >> stage & 1]
+        for cell, first in enumerate(lower):
+            second = first | 1 << stage
+            if select[4 * stage + cell]:
+                lines[first], lines[second] = lines[second], lines[first]
+    return lines
+
+
+def logic_bits(levels, vdd):
+    """Logic bits from node voltages; a level between 30 % and 70 % of vdd fails."""
+    bits = []
+    for level in levels:
+        if level > 0.7 * vdd:
+            bits.append(1)
+        elif level < 0.3 * vdd:
+            bits.append(0)
+        else:
+            raise ValueError(f"logic level {level:.3f} V is neither 0 nor 1")
+    return bits
+
+
+def route_check(cycles, tolerance=0.1, sum_tolerance=0.25):
+    """Count routing and sum errors over clock cycles.
+
+    Each cycle is a dict with thermometer and select (bits), sampled and
+    plates (per unit the difference of its bottom plates, p side less n side,
+    at the end of phase 1 and of phase 2, in V), input (the difference that
+    the units should sample, V), reference (refp - refn, V) and charge (charge
+    into the held top plates in phase 2, topp less topn, C). A unit is an
+    error when it sampled another input than the cycle's, or when its plates
+    do not show the line that the butterfly gives it; both are judged in
+    tolerance of the reference. The charges are fitted with one unit
+    capacitance, and a cycle whose charge misses the fit by more than
+    sum_tolerance of one unit step is an error too.
+    """
+    if len(cycles) < 3:
+        raise ValueError("the sum check needs at least three cycles")
+    errors = 0
+    expected_sums = []
+    charges = []
+    steps = []
+    for cycle in cycles:
+        states = butterfly(cycle["thermometer"], cycle["select"])
+        plates = np.asarray(cycle["plates"], dtype=float)
+        sampled = np.asarray(cycle["sampled"], dtype=float)
+        reference = float(cycle["reference"])
+        if plates.size != LINES or sampled.size != LINES or not reference > 0:
+            raise ValueError("each cycle needs eight plate differences per phase and a positive reference")
+        if not (np.all(np.isfinite(plates)) and np.all(np.isfinite(sampled))):
+            raise ValueError("plate differences hold nan or inf")
+        wrong_line = np.abs(plates / reference - np.asarray(states)) > tolerance
+        wrong_input = np.abs(sampled - float(cycle["input"])) / reference > tolerance
+        errors += int(np.sum(wrong_line | wrong_input))
+        expected_sums.append(reference * sum(states) - float(np.sum(sampled)))
+        charges.append(float(cycle["charge"]))
+        steps.append(reference)
+    expected_sums = np.asarray(expected_sums)
+    charges = np.asarray(charges)
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("charge holds nan or inf")
+    if np.sum(expected_sums**2) == 0:
+        raise ValueError("the cycles give no charge to fit")
+
+    # one capacitance for all cycles, then each cycle against it
+    unit = float(np.sum(charges * expected_sums) / np.sum(expected_sums**2))
+    if unit <= 0:
+        return {"route_errors": errors + len(cycles), "cu_ff": unit * 1e15, "sum_residual_steps": float("inf")}
+    residual = np.abs(charges - unit * expected_sums) / (unit * np.asarray(steps))
+    errors += int(np.sum(residual > sum_tolerance))
+    return {
+        "route_errors": errors,
+        "cu_ff": unit * 1e15,
+        "sum_residual_steps": float(residual.max()),
+    }

@@ -1,0 +1,36 @@
+# ngspice wrdata reader
+import numpy as np
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the scale and a dict of vectors. A name that appears twice in a
+    row is a complex vector (real, imaginary).
+    """
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if len(header) < 2:
+        raise ValueError(f"{path}: no vector names in the first line")
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: unparsed data row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise ValueError(f"{path}: {len(header)} names but rows of other lengths")
+
+    # pair repeated names into complex vectors
+    vectors = {}
+    column = 1
+    while column < len(header):
+        name = header[column]
+        if column + 1 < len(header) and header[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return data[:, 0], vectors

@@ -1,0 +1,63 @@
+# baftrim
+
+baftrim is a second-order, 3-bit switched-capacitor sigma-delta modulator for the audio and sensor ADC of a SKY130 microcontroller. It runs at 2.56 MHz with an oversampling ratio of 64 (20 kHz band) and a ±1 V differential full scale, on the kit's 1.8 V devices. Each of the eight unit capacitors of its first feedback DAC carries an 8-bit trim, coupled through a small series capacitor. A butterfly randomizer reorders the units every cycle, so the mismatch of the units turns into noise, and a search over the trims can set them by making that noise smallest.
+
+```
+ inp,inn --> dac1 --> integ1 --y1--> integ2 --y2--> flash --t[6:0]--+--> code out
+             ^  ^     (ota1)         (ota2, dac2)   (7 latches)     |
+             |  +-- sel[11:0] <-- randomizer <-- phi1               |
+             |                   (24-bit register, Verilog)         |
+             +---------- t[6:0] through the butterfly <-------------+
+ trim[63:0] (static inputs)        bias --> ib1, ib2, vcmi        phases <-- phi1, phi2
+```
+
+Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal transfer z^-2. The coefficients are a1 = 0.5, c1 = 1 and a2 = 1, the flash thresholds are 0, ±1/7, ±2/7 and ±3/7 V of y2, and the DAC levels are ±1/7, ±3/7, ±5/7 and ±1 V. The ideal loop gives 93.7 dB SQNR at -1 dBFS and 1 kHz (tests/test_model.py).
+
+## Results
+
+Figures come from `signoff run signoff/baftrim.toml` in CI. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. The worst value over the four corners is given, with its corner.
+
+RESULTS_TABLE
+
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints.
+
+## Using it
+
+You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command that judges the project. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 272 cycles (about 25 minutes) and writes build/sim/modulator.png with its code and spectrum |
+| `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
+| `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |
+
+Both make targets first make a Python environment in build/venv with the packages of requirements.txt.
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| cells | One SPICE subcircuit a block: bias, ota1, integ1, ota2, integ2, comparator, flash, dac_unit, butterfly, dac1, phases and the top level baftrim |
+| rtl | The randomizer in SystemVerilog and its d_cosim wrapper |
+| model | The ideal loop in Python, with the randomizer and butterfly bit for bit as in the circuit |
+| benches | ngspice decks, one a bench, and the scripts that turn their output into figures |
+| measure | Measurement code (loop gain, settling, noise, sine fit, mean code, power), tested in tests/ |
+| signoff | The configuration, the locked limits and the pending list |
+| doc | Design review table and design notes |
+
+## Ports of the modulator
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdda, vssa | supply | Analog supply, 1.71 to 1.89 V |
+| vddd, vssd | supply | Supply of the phases block and the butterfly |
+| inp, inn | input | Differential input around vcm, ±1 V full scale |
+| refp, refn, vcm | input | References, vdd/2 + 4/7 V, vdd/2 - 4/7 V and vdd/2, from a buffer of about 50 ohm |
+| phi1, phi2 | input | Non-overlapping phases, about 185 ns high with 10 ns gaps |
+| rst | input | Holds both integrators at zero; keep it high for at least four cycles after power-up |
+| zero | input | Makes the DAC units sample vcm instead of the input |
+| sel[11:0] | input | Butterfly selects from the randomizer |
+| trim[63:0] | input | Trim codes, unit j on trim[8j+7:8j]; code 128 is nominal |
+| t[6:0] | output | Thermometer code, valid from about 40 ns after phi1 rises until the next decision |
+
+The randomizer (rtl/randomizer.sv) is a 24-bit register that shifts left with a zero in and folds in the constant 1D872B whenever a one leaves the top. Its select bits are the odd register bits. In mode off (0) the selects are zero, in mode on (1) the register steps on every phi1, and in mode calibrate (2) it steps once every 128 cycles.

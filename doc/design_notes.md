@@ -1,0 +1,44 @@
+# Design notes
+
+Each entry is a design failure met while building baftrim, with its cause and the fix taken.
+
+## Simulation cost of the whole modulator
+
+The whole modulator has about 1,250 MOSFETs: dac1 with its butterfly about 730, the flash 189, integ2 152, integ1 59, the phases block 39 and the bias 13. One clock cycle must cost 6 s or less at ss_cold so that CI stays inside its time.
+
+| Run (16 cycles at ss_cold from rst, mod_probe) | Time points a cycle | Iterations a cycle | Seconds a cycle |
+|---|---|---|---|
+| SPARSE solver, reltol 1e-4, Icarus in d_cosim | about 520 | about 2,100 | about 75 (2 cycles only) |
+| KLU, device bypass, reltol 1e-3, Icarus in d_cosim | 522 | 2,100 | 17 |
+| KLU, device bypass, reltol 1e-3, Verilator in d_cosim, xtrtol 7 | 206 | 1,033 | 8.0 |
+
+- **XSPICE cut the time step.** ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit as soon as any XSPICE device is present, so the d_cosim randomizer tripled the time points of every analog node. The mod benches now `set xtrtol=7`, which keeps ngspice's default for the analog circuit.
+- **Icarus hung in d_cosim.** Two runs with the Icarus co-simulator stopped for good with both threads asleep, one of them exactly when xtrtol was raised. The randomizer is now built for d_cosim with Verilator (ngspice's vlnggen), which runs in the same thread, and the same deck ran to its end.
+- **The solver dominated.** SPARSE spent as long factoring as evaluating devices. KLU and device bypass halved the cost of an iteration. KLU is used in transient runs only, because it breaks .noise.
+
+## ota1 and integ1
+
+- **No tail headroom at ss_cold.** A standard PMOS input pair at an input common mode of 0.3 V left its tail no room at ss_cold. The pair is the kit's low-threshold PMOS, enlarged to 365 um² a device for offset, which adds about 2 pF of input capacitance and lowers the feedback factor to about 0.5.
+- **Positive common-mode feedback.** A CMFB acting on the first stage closed a positive loop, because the second stage inverts. It acts on the folding sinks through a mirror.
+- **Top sources collapsed at ss_cold.** A cascoded standard PMOS top source ran out of headroom. The cascode was removed and the sources are low-threshold devices.
+- **Floating CMFB node.** The control node had no DC path, so the operating point was undefined and the outputs started at a rail. A 100 kohm poly tie to the bias level, switched on only while both phases are low, defines it at power-up, and the refresh capacitor is twice the sense capacitor. A first tie with long-channel switches pushed the output common mode down with its channel charge.
+- **Slow settling at ss_hot.** integ1 needed 197 ns at ss_hot. A Miller capacitor of 1.8 pF instead of 2.5 pF, with a larger nulling resistor, brought it to 145 ns.
+- **Noise over budget.** In-band noise was 16 uV until the folding sinks were stacked. The sampled wideband noise was 18.5 uV with a 4 um phase-2 top-plate switch; a 1 um switch limits the sampling bandwidth and brought it to 12 to 14 uV, still over the 8 uV budget.
+- **Reset lost at ss_cold.** Tying the outputs to vcm lost against the saturated output stage. rst now shorts the outputs together with a 16/32 um switch.
+- **False operating point in the loop bench.** The bench's common-mode servo found a false operating point through a CMFB switch until a 1 Gohm resistor was put in series with it.
+
+## ota2, integ2 and flash
+
+- **Common-mode loop not measurable at the port.** The CMFB senses inside ota2, so a break at the output gave a loop gain near 0.01. ota2 is split into ota2_core and ota2_cmfb, and ota2_loop breaks the loop at the control node.
+- **CMFB node without DC path.** At the operating point the control node sat near 0 V with the outputs at vdda, and recovery took over six cycles. integ2's reset ties y2p and y2n to vcm, the refresh capacitors are twice the sense capacitors, and rst is held for at least three cycles.
+- **DAC2 steps off by 16 mV at ss and ff.** The kit's MIM edge term does not scale with size, so a 1 pF plate and 125 fF units changed ratio with the corner. Cs2 and Cint2 are built from eight units each.
+- **Flash thresholds off by more than 16 mV.** Kick-back from comparators far from their thresholds coupled through the shared sampling-plate nets. Neutralising dummies did not help and isolation switches starved the comparators' input common mode. An 800 fF capacitor across the sampling plates fixed it at tt (2 to 6 mV); ss_cold still reads 12.7 mV.
+
+## DAC, butterfly and phases
+
+- **Net names clashed in dac1.** The butterfly outputs p1 and p2 shorted to the phase nets of the same names. They are named pline0 to pline7 and nline0 to nline7.
+- **Phase delays spread 2:1 with a MIM RC.** The bottom-plate delay ran 2.4 to 4.8 ns and lclk 29 to 54 ns over the corners. A PMOS gate capacitor, with the critical edge taken from a rising ramp, gives 2.3 to 3.3 ns and 32 to 45 ns.
+- **NMOS vcm switches dead at ss_cold.** A low-threshold NMOS passing 0.855 V measured 15.7 kohm per um of width. The vcm switches are low-threshold transmission gates of 3 and 6 um.
+- **Input switch too weak at ss_cold.** At 2 and 4 um it reached 4.4 kohm near mid-rail; at 4 and 8 um it peaks at 2.0 kohm.
+- **switch_ron read leakage as resistance.** At 1 MHz the bottom-plate leakage looked like series resistance. The bench measures at 100 MHz and subtracts the off admittance from the on admittance.
+- **Injection in the charge window.** Windows that started after p1d fell picked up about 2 fC of input-switch injection, which bottom-plate sampling cancels in the circuit. dac1_route starts its windows when p1 falls.
