@@ -16,7 +16,7 @@ export TMPDIR := /tmp
 RTL := rtl/randomizer.sv
 CONFIG := signoff/baftrim.toml
 
-.PHONY: all test sim deps rtl gates unit logic signoff pending clean
+.PHONY: all test sim cost deps rtl gates unit logic signoff pending clean
 
 all: rtl gates
 
@@ -68,6 +68,10 @@ test: all unit logic signoff pending
 sim: all deps
 	signoff sim $(CONFIG) mod_sine --corner tt
 	$(PYTHON) scripts/plot_code.py build/signoff/baftrim.sim.mod_sine/spec/mod_sine/tt/modulator.txt build/sim/modulator.png
+
+# CPU time of one clock cycle of the whole modulator at ss_cold, outside CI
+cost: all deps
+	signoff sim benches/cost.toml mod_cost --corner ss_cold
 
 clean:
 	rm -rf build

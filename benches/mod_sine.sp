@@ -7,9 +7,10 @@ mod_sine whole modulator with a -6 dBFS, 20 kHz sine
 .include benches/modulator_board.inc
 .include benches/randomizer_cosim.inc
 
-* Use KLU, device bypass and reltol 2e-3 for speed, and Gear integration, because the trapezoidal
-* rule rang on the logic nodes and flipped latches.
-.option reltol=2e-3 klu bypass=1 method=gear
+* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
+* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
+* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
+.option reltol=2e-3 klu bypass=0 method=gear
 
 * 0.5012 V differential peak, two whole periods in the 256 fitted cycles
 vinp inp_source 0 sin({vdd/2} 0.2506 20k)
@@ -20,8 +21,10 @@ rinn inn_source inn 100
 * four reset cycles, 12 to settle, 256 fitted
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points
-set xtrtol=7
+* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points.
+* 14, twice ngspice's default: every decision lies inside the bench's breakpoint window, and the
+* settled charges do not depend on the step; 28 changed a decision in a 14-cycle run at tt.
+set xtrtol=14
 save v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n) v(inp) v(inn)
 tran 10n 106.25u 0 20n
 set wr_singlescale

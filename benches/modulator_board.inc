@@ -25,13 +25,16 @@ rphi1 phi1_source phi1 100
 vphi2 phi2_source 0 pulse(0 {vdd} 197.3125n 1n 1n 183n 390.625n)
 rphi2 phi2_source phi2 100
 
-* breakpoints every 1 ns while the flash latches decide
-* The latches decide 30 to 45 ns after phi1 rises, on nodes whose charge lies below ngspice's
-* charge tolerance, and a single time step across a decision left them in a random state. The
-* breakpoints hold the step at 1 ns or less there; the source drives only its own resistor.
-vdecide decide 0 pwl(0 0 26n 0m 27n 1m 28n 0m 29n 1m 30n 0m 31n 1m 32n 0m 33n 1m 34n 0m 35n 1m 
-+ 36n 0m 37n 1m 38n 0m 39n 1m 40n 0m 41n 1m 42n 0m 43n 1m 44n 0m 45n 1m 46n 0m 47n 1m 48n 0m 
-+ 49n 1m 50n 0m 51n 1m 390.625n 0) r=0
+* breakpoints every 1.5 ns while the flash latches decide
+* The latches decide 32 to 45 ns after phi1 rises (lclk over the corners, phases_timing), on nodes
+* whose charge lies below ngspice's charge tolerance, and a single time step across a decision left
+* them in a random state. After each breakpoint ngspice restarts with a tenth of the spacing, so the
+* steps stayed under 0.8 ns from 28 to 49 ns. Spacings of 1 and 1.5 ns gave the same levels in
+* 14-cycle runs at tt and ss_cold, apart from the first decision after reset, which is taken on a
+* y2 of zero; without breakpoints levels disagreed with y2 by up to 400 mV.
+* The source drives only its own resistor.
+vdecide decide 0 pwl(0 0 28n 0m 29.5n 1m 31n 0m 32.5n 1m 34n 0m 35.5n 1m 37n 0m 38.5n 1m 40n 0m
++ 41.5n 1m 43n 0m 44.5n 1m 46n 0m 47.5n 1m 49n 0m 390.625n 0) r=0
 rdecide decide 0 1k
 
 * reset for four cycles, released in the gap before a phase 1

@@ -7,9 +7,10 @@ power whole modulator with the randomizer on standard cells
 .include benches/modulator_board.inc
 .include $ROOT/build/gates/randomizer_gates.spice
 
-* Use KLU, device bypass and reltol 2e-3 for speed, and Gear integration, because the trapezoidal
-* rule rang on the logic nodes and flipped latches.
-.option reltol=2e-3 klu bypass=1 method=gear
+* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
+* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
+* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
+.option reltol=2e-3 klu bypass=0 method=gear
 
 * logic supply of its own, so its share can be told apart
 vddl vddl_source 0 {vdd}
@@ -35,10 +36,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdda) i(vddd) i(vddl)
-tran 10n 9.375u 0 20n
+tran 10n 9.5u 0 20n
 wrdata power_running.txt i(vdda) i(vddd) i(vddl)
 alter @vlogic_clock[pulse] = [ 0 0 2n 1n 1n 183n 390.625n ]
-tran 10n 9.375u 0 20n
+tran 10n 9.5u 0 20n
 wrdata power_stopped.txt i(vdda) i(vddd) i(vddl)
 .endc
 .end

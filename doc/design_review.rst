@@ -53,8 +53,11 @@ project.
      - No CPU budget for the whole-modulator runs, which would take over two hours at the real
        cost of about 5 s a cycle.
      - serious
-     - About 2,900 cycles in CI, 6 s or less a cycle at ss_cold, the simulator's own steps, only
-       t[6:0] and y1 saved, faults on block benches.
+     - The mod benches take the simulator's own steps (with breakpoints only while the flash
+       latches decide), save only t[6:0] and y1, and the faults run on block benches. CI runs
+       about 5,000 cycles of the whole modulator (28 mod_dc runs of 164 cycles, mod_sine and
+       power), and a cycle costs 8.3 s at ss_cold against the 6 s aimed at, so this stays open
+       (cycle_cost in signoff/pending).
      - The timed 16-cycle run at ss_cold in the design notes; CI's duration at each landing.
    * - R6
      - d_cosim draws no supply current, so the power row would leave out the logic.

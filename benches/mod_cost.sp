@@ -1,0 +1,32 @@
+mod_cost sixteen cycles of the whole modulator
+.include cells/integ1.spice
+.include cells/integ2.spice
+.include cells/flash.spice
+.include cells/dac1.spice
+.include cells/baftrim.spice
+.include benches/modulator_board.inc
+.include benches/randomizer_cosim.inc
+
+* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
+* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
+* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
+.option reltol=2e-3 klu bypass=0 method=gear
+
+* differential DC input around vcm through the source's 100 ohm
+vinp inp_source 0 {vdd/2 + 0.025}
+rinp inp_source inp 100
+vinn inn_source 0 {vdd/2 - 0.025}
+rinn inn_source inn 100
+
+* four reset cycles and twelve more, timed
+.control
+set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points.
+* 14, twice ngspice's default: every decision lies inside the bench's breakpoint window, and the
+* settled charges do not depend on the step; 28 changed a decision in a 14-cycle run at tt.
+set xtrtol=14
+save v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n)
+tran 10n 6.25u 0 20n
+rusage all
+.endc
+.end

@@ -29,6 +29,7 @@ You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icaru
 |---|---|
 | `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 272 cycles (about 25 minutes) and writes build/sim/modulator.png with its code and spectrum |
 | `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
+| `make cost` | Times 16 cycles of the whole modulator at ss_cold and prints the CPU seconds a cycle |
 | `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |
 
 Both make targets first make a Python environment in build/venv with the packages of requirements.txt.

@@ -4,17 +4,30 @@ Each entry is a design failure met while building baftrim, with its cause and th
 
 ## Simulation cost of the whole modulator
 
-The whole modulator has about 1,250 MOSFETs: dac1 with its butterfly about 730, the flash 189, integ2 152, integ1 59, the phases block 39 and the bias 13. One clock cycle must cost 6 s or less at ss_cold so that CI stays inside its time.
+The whole modulator has about 1,250 MOSFETs: dac1 with its butterfly about 730, the flash 189, integ2 152, integ1 59, the phases block 39 and the bias 13. The plan allows 6 s of CPU a clock cycle at ss_cold. Each figure below is from a 16-cycle run at ss_cold from rst, the deck of `make cost` (bench mod_cost, a copy of mod_dc with 0.05 V in and a shorter transient) with the settings of its row, alone on the machine.
 
-| Run (16 cycles at ss_cold from rst, mod_probe) | Time points a cycle | Iterations a cycle | Seconds a cycle |
+| Attempt | Time points a cycle | Seconds a cycle | Latch decisions |
 |---|---|---|---|
-| SPARSE solver, reltol 1e-4, Icarus in d_cosim | about 520 | about 2,100 | about 75 (2 cycles only) |
-| KLU, device bypass, reltol 1e-3, Icarus in d_cosim | 522 | 2,100 | 17 |
-| KLU, device bypass, reltol 1e-3, Verilator in d_cosim, xtrtol 7 | 206 | 1,033 | 8.0 |
+| SPARSE, reltol 1e-4, Icarus in d_cosim (2 cycles) | about 1,350 | about 75 | not checked |
+| KLU, device bypass, reltol 1e-3, Icarus | 522 | 17 | not checked |
+| KLU, bypass, reltol 1e-3, Verilator, xtrtol 7 | 206 | 7.0 | 21 wrong of 112 at tt |
+| as above, reltol 2e-3 | 146 | 5.4 | wrong in 11 of 16 cycles at tt |
+| Gear, reltol 2e-3 | not timed | | 9 wrong of 112 at tt |
+| Gear, reltol 1e-3 | 335 | 11.4 | 1 wrong of 112 at tt (37 mV input) |
+| Gear, reltol 2e-3, breakpoints every 0.5 ns in the decision window | 510 | 13.5 | 1 of 112 at tt, under 1 mV input |
+| Gear, reltol 2e-3, breakpoints every 1 ns in the decision window | 343 | 10.1 | 1 of 112 at tt, under 1 mV input |
+| as above without device bypass, xtrtol 14 | 237 | 12.2 | not checked |
+| as above with breakpoints every 1.5 ns from 28 to 49 ns (kept) | 188 | 8.3 | same levels as with 1 ns in 14 cycles at tt and ss_cold |
 
-- **XSPICE cut the time step.** ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit as soon as any XSPICE device is present, so the d_cosim randomizer tripled the time points of every analog node. The mod benches now `set xtrtol=7`, which keeps ngspice's default for the analog circuit.
-- **Icarus hung in d_cosim.** Two runs with the Icarus co-simulator stopped for good with both threads asleep, one of them exactly when xtrtol was raised. The randomizer is now built for d_cosim with Verilator (ngspice's vlnggen), which runs in the same thread, and the same deck ran to its end.
+The kept settings cost 8.3 s a cycle at ss_cold (make cost, timed while three other simulations shared the machine), over the 6 s that the plan allows, so CI runs longer than its 30 to 45 minute aim. In the run without bypass, 75 % of the time went into evaluating devices (147 of 198 s), at about 4 Newton iterations a time point; half of the time points fall in the decision window. Tolerances do not move it: reltol 3e-3 and 4e-3 gave the same time points and iterations within 3 % (14-cycle scratch runs at ss_cold). What is left is the number of devices, about 1,250 MOSFETs evaluated at every iteration.
+
+- **Device bypass broke charge conservation.** With bypass on, ngspice skips a device whose terminal voltages moved less than its tolerance and keeps its old charge. The summing nodes of integ1 float in phase 1 while y1 is kicked by integ2's sampling, and each Cint1 lost about 3.5 mV of its differential charge a cycle at y1 = 0.88 V, a leak of 0.35 % of y1 a cycle. In the second-order loop y1 averages about the input, so the leak became a compressive gain error of about 1 %: mod_dc read 0.85 % at -0.6 and 0.85 V at tt. Found in scratch copies of mod_dc at 0.85 V that saved the summing nodes (14 to 20 cycles at tt); without bypass the charge of each Cint1 held within 0.2 mV through phase 1. The mod benches run with bypass off.
+
+- **XSPICE cut the time step.** ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit as soon as any XSPICE device is present, so the d_cosim randomizer tripled the time points of every analog node. The mod benches `set xtrtol=7`, which keeps ngspice's default for the analog circuit.
+- **Icarus hung in d_cosim.** Two runs with the Icarus co-simulator stopped for good with both threads asleep, one of them when xtrtol was raised. The randomizer is built for d_cosim with Verilator (ngspice's vlnggen), and the same deck ran to its end.
 - **The solver dominated.** SPARSE spent as long factoring as evaluating devices. KLU and device bypass halved the cost of an iteration. KLU is used in transient runs only, because it breaks .noise.
+- **Trapezoidal ringing flipped latches.** With the trapezoidal rule the logic nodes rang from one time point to the next, and SR latches in the flash changed state in the middle of phase 2. The mod benches use Gear integration.
+- **Time steps jumped over the flash decisions.** With loose tolerances a single step of 6 ns crossed the whole rise of lclk and the latches' regeneration, and comparators with 100 to 200 mV at their inputs came out wrong in about 10 % of decisions (scratch copies of mod_dc that saved the flash's inputs, 16 cycles after reset at tt, 112 decisions, not kept in the project). The charge on the latch nodes lies below ngspice's charge tolerance, so its error estimate does not see the decision. A tighter chgtol, a lower xtrtol or a tighter reltol each fixed it at higher cost. The benches keep reltol 2e-3 and place breakpoints every 1 ns from 26 to 51 ns after each phi1, where lclk rises at every corner (32 to 45 ns), after which the one decision of 112 at tt that differed from its input's sign had under 1 mV at that input. Later, with bypass off, breakpoints every 1.5 ns from 28 to 49 ns gave the same levels as every 1 ns in 14-cycle runs at tt and ss_cold (apart from the first decision after reset, taken on a y2 of zero) with a fifth fewer time points, and are kept. A smooth window source in place of the breakpoints let steps of 6 ns through and changed levels.
 
 ## ota1 and integ1
 
