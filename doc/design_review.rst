@@ -105,7 +105,8 @@ project.
      - serious
      - The noise bench integrates ota1's noise through its closed-loop response over the whole
        bandwidth, divides by the OSR and adds it.
-     - noise (wideband_uvrms inside vin_uvrms).
+     - noise (wideband_uvrms inside vin_uvrms). The wideband term's own budget row,
+       ota1_wideband_noise, is not met yet and is listed in signoff/pending.
    * - C6
      - model_agreement compares the transistors with the ideal loop, so a wrong parameter import
        in the model that judges SNDR and THD is never seen.

@@ -15,11 +15,47 @@ Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal tra
 
 ## Results
 
-Figures come from `signoff run signoff/baftrim.toml` in CI. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. The worst value over the four corners is given, with its corner.
+Figures come from the CI run of 2026-12-21 on a clean clone of commit 3da09ae (`make test`), which was stopped after 105 minutes, before twelve of its sixteen mismatch runs of mod_dc had run; the rows that it did not finish are marked. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| ota1_gain | at least 66 dB | 75.0 dB | ss_hot | schematic |
+| ota1_pm (lower of the two phases) | at least 60 deg | 71.3 deg | ff_cold, phase 1 | schematic |
+| ota1_cm_pm | at least 45 deg | 65.4 deg | ff_cold | schematic |
+| integ1_settle | at most 180 ns | 145.5 ns | ss_cold | schematic |
+| noise (20 Hz to 20 kHz, input-referred) | at most 25 uVrms | 20.9 uVrms | tt | schematic (.noise and kT/C) |
+| ota2_pm (lower of the two phases) | at least 60 deg | 94.8 deg | ff_cold, phase 2 | schematic |
+| ota2_cm_pm | at least 45 deg | 85.5 deg | ff_cold | schematic |
+| trim_span | at least 4 sigma | 8.6 sigma | ff_cold | schematic |
+| bias_startup | 0.95 to 1.05 | met at every corner | | schematic |
+| sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.002 dB | tt | schematic against the ideal loop |
+| model_agreement (y1 RMS) | at most 10 % | 0.34 % | tt | schematic against the ideal loop |
+| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.18 % | ss_hot 0.85 V, ff_cold -0.6 V | schematic |
+| dc_code_mismatch (0.05 V, 4 samples) | at most 0.5 % | 0.31 % at tt; not run at the other corners in this run | tt | schematic with the kit's mismatch |
+| power | at most 2.8 mW | 1.22 mW (logic 0.004 mW) | tt | schematic, logic on standard cells |
+| logic_bench, logic_checks, logic_reset | 0 failures, 1,000 checks, 0 unknown | 0, 6,760, 0 | | RTL in Icarus |
+| sndr, thd_trimmed, thd_seeds | | not built yet | | model |
+| flow_setup, flow_hold, flow_violations | | not built yet | | OpenROAD flow |
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| ota1_tail, ota2_tail | at least 50 mV | met at every corner | |
+| ota1_inband_noise | at most 15 uVrms | 11.1 uVrms | ff_cold |
+| ota1_wideband_noise | at most 8 uVrms | 13.8 uVrms, not met | tt |
+| integ1_settle_small (0.1 V step) | at most 180 ns | 222 ns, not met | ss_hot |
+| vcmi | 0.2 to 0.4 V | met at every corner | |
+| integ2_step | at most 10 mV | 3.2 mV | ss_hot |
+| flash_thresholds | at most 16 mV | 12.7 mV | ss_cold |
+| trim_bits | 0 | 0 | every corner |
+| switch_ron_input, switch_ron_vcm | at most 3 kohm | met at every corner | |
+| dac1_route | 0 | 0 | tt |
+| phase_gap, bottom_delay, bottom_delay_max, trim_reset_window, lclk_delay, lclk_high | | met at every corner (gap 7.98 ns, lclk 31.7 to 44.6 ns) | |
+
+doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
+
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation: the thirty whole-modulator runs that the rows ask for take about two hours on eight cores, so `make test` runs over CI's 120-minute limit (cycle_cost).
 
 ## Using it
 
@@ -27,7 +63,7 @@ You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icaru
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 272 cycles (about 25 minutes) and writes build/sim/modulator.png with its code and spectrum |
+| `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 272 cycles (about 40 minutes) and writes build/sim/modulator.png with its code and spectrum |
 | `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
 | `make cost` | Times 16 cycles of the whole modulator at ss_cold and prints the CPU seconds a cycle |
 | `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |

@@ -23,6 +23,19 @@ The kept settings cost 8.3 s a cycle at ss_cold (make cost, timed while three ot
 
 - **Device bypass broke charge conservation.** With bypass on, ngspice skips a device whose terminal voltages moved less than its tolerance and keeps its old charge. The summing nodes of integ1 float in phase 1 while y1 is kicked by integ2's sampling, and each Cint1 lost about 3.5 mV of its differential charge a cycle at y1 = 0.88 V, a leak of 0.35 % of y1 a cycle. In the second-order loop y1 averages about the input, so the leak became a compressive gain error of about 1 %: mod_dc read 0.85 % at -0.6 and 0.85 V at tt. Found in scratch copies of mod_dc at 0.85 V that saved the summing nodes (14 to 20 cycles at tt); without bypass the charge of each Cint1 held within 0.2 mV through phase 1. The mod benches run with bypass off.
 
+CI needs about 30 whole-modulator runs: mod_dc at three inputs and four mismatch samples at each of the four corners (28 runs of 164 cycles), mod_sine (272 cycles) and power (two runs of 24 cycles). In the CI run of 2026-12-21 on a clean clone of commit 3da09ae, eight at a time on the machine's eight cores, a mod_dc run took 26 to 27 minutes at tt, ss_cold and ss_hot, and about 54 minutes at ff_cold, where some scratch runs shared the machine; mod_sine took 43 minutes. That run was stopped after 105 minutes with twelve mismatch runs still to go; it would have taken about two hours, against CI's 120-minute limit. CI's earlier run with device bypass on took 93 minutes. Further attempts, each a 14-cycle scratch copy of mod_dc at 0.85 V, alone or four at a time:
+
+| Attempt | Effect | Kept |
+|---|---|---|
+| ff_cold against tt | 8.6 Newton iterations a time point against 5.0, 1.8 times the time; static runs with the phases held (3 us) showed no difference, and dac1 alone (dac1_route) took the same time at both corners | the cause is not found |
+| bypass on with reltol 2e-4 and xtrtol 140 (the same truncation tolerance) | faster at ff_cold, but Cint1 still lost 0.9 mV a cycle in phase 1 | no |
+| abstol 1e-9 and vntol 1e-4 | 1 to 4 % fewer iterations | no |
+| xtrtol 28 | 9 to 12 % less time, rejected time points at ff_cold from 501 to 173; one level changed at tt, not checked further | no |
+| trapezoidal rule at ff_cold | 20 % less time; the rule flipped latches before the breakpoints were added | no |
+| maximum step 100 ns instead of 20 ns | 3 % fewer time points | no |
+| breakpoints every 2 ns from 29 to 49 ns | 12 % fewer time points; at ff_cold two levels disagreed with y2 by 35 and 57 mV where 1.5 ns agreed | no |
+| no breakpoints, chgtol 1e-15 or 1e-16 | no faster at ff_cold (more iterations a point), and wrong levels | no |
+
 - **XSPICE cut the time step.** ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit as soon as any XSPICE device is present, so the d_cosim randomizer tripled the time points of every analog node. The mod benches `set xtrtol=7`, which keeps ngspice's default for the analog circuit.
 - **Icarus hung in d_cosim.** Two runs with the Icarus co-simulator stopped for good with both threads asleep, one of them when xtrtol was raised. The randomizer is built for d_cosim with Verilator (ngspice's vlnggen), and the same deck ran to its end.
 - **The solver dominated.** SPARSE spent as long factoring as evaluating devices. KLU and device bypass halved the cost of an iteration. KLU is used in transient runs only, because it breaks .noise.
