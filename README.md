@@ -44,7 +44,7 @@ The project's own rows, from the same run:
 | ota1_tail, ota2_tail | at least 50 mV | met at every corner | |
 | ota1_inband_noise | at most 15 uVrms | 11.1 uVrms | ff_cold |
 | ota1_wideband_noise | at most 8 uVrms | 13.8 uVrms, not met | tt |
-| integ1_settle_small (0.1 V step) | at most 180 ns | 222 ns, not met | ss_hot |
+| integ1_settle_small (50 mV step) | at most 180 ns | 222 ns, not met | ss_hot |
 | vcmi | 0.2 to 0.4 V | met at every corner | |
 | integ2_step | at most 10 mV | 3.2 mV | ss_hot |
 | flash_thresholds | at most 16 mV | 12.7 mV | ss_cold |
