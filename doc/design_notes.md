@@ -27,7 +27,7 @@ CI needs about 30 whole-modulator runs: mod_dc at three inputs and four mismatch
 
 | Attempt | Effect | Kept |
 |---|---|---|
-| ff_cold against tt | 8.6 Newton iterations a time point against 5.0, 1.8 times the time; static runs with the phases held (3 us) showed no difference, and dac1 alone (dac1_route) took the same time at both corners | the cause is not found |
+| ff_cold against tt | 8.6 Newton iterations a time point against 5.0, 1.8 times the time; static runs with the phases held (3 us) showed no difference, and dac1 alone (dac1_route) took the same time at both corners. The ff process at 27 C took 5.3 iterations a point, ff_cold at 1.8 V 6.9: the cold temperature with the fast process sets it | the device or node is not found |
 | bypass on with reltol 2e-4 and xtrtol 140 (the same truncation tolerance) | faster at ff_cold, but Cint1 still lost 0.9 mV a cycle in phase 1 | no |
 | abstol 1e-9 and vntol 1e-4 | 1 to 4 % fewer iterations | no |
 | xtrtol 28 | 9 to 12 % less time, rejected time points at ff_cold from 501 to 173; one level changed at tt, not checked further | no |
