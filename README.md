@@ -31,7 +31,7 @@ Figures come from the CI run of 2026-12-21 on a clean clone of commit 3da09ae (`
 | sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.002 dB | tt | schematic against the ideal loop |
 | model_agreement (y1 RMS) | at most 10 % | 0.34 % | tt | schematic against the ideal loop |
 | dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.18 % | ss_hot 0.85 V, ff_cold -0.6 V | schematic |
-| dc_code_mismatch (0.05 V, 4 samples) | at most 0.5 % | 0.31 % at tt; not run at the other corners in this run | tt | schematic with the kit's mismatch |
+| dc_code_mismatch (0.05 V, 4 samples) | at most 0.5 % | 0.31 % at tt in CI; 0.36 % at ss_cold and 0.13 % at ss_hot in `signoff sim` runs of the same decks; ff_cold not measured (its runs timed out at 60 minutes with fourteen simulations on eight cores) | ss_cold | schematic with the kit's mismatch |
 | power | at most 2.8 mW | 1.22 mW (logic 0.004 mW) | tt | schematic, logic on standard cells |
 | logic_bench, logic_checks, logic_reset | 0 failures, 1,000 checks, 0 unknown | 0, 6,760, 0 | | RTL in Icarus |
 | sndr, thd_trimmed, thd_seeds | | not built yet | | model |
