@@ -7,11 +7,6 @@ mod_dc whole modulator at a DC input
 .include benches/modulator_board.inc
 .include benches/randomizer_cosim.inc
 
-* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
-* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
-* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
-.option reltol=2e-3 klu bypass=0 method=gear
-
 * differential DC input around vcm through the source's 100 ohm
 vinp inp_source 0 {vdd/2 + vin_dc/2}
 rinp inp_source inp 100

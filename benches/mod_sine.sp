@@ -7,11 +7,6 @@ mod_sine whole modulator with a -6 dBFS, 20 kHz sine
 .include benches/modulator_board.inc
 .include benches/randomizer_cosim.inc
 
-* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
-* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
-* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
-.option reltol=2e-3 klu bypass=0 method=gear
-
 * 0.5012 V differential peak, two whole periods in the 256 fitted cycles
 vinp inp_source 0 sin({vdd/2} 0.2506 20k)
 rinp inp_source inp 100

@@ -1,5 +1,11 @@
 * modulator bench board
 
+* simulator options of every whole-modulator deck
+* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
+* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
+* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
+.option reltol=2e-3 klu bypass=0 method=gear
+
 * supplies
 vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 0.5

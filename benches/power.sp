@@ -7,11 +7,6 @@ power whole modulator with the randomizer on standard cells
 .include benches/modulator_board.inc
 .include $ROOT/build/gates/randomizer_gates.spice
 
-* KLU and reltol 2e-3 for speed. Gear integration, because the trapezoidal rule rang on the logic
-* nodes and flipped latches. No device bypass: a bypassed device keeps its old charge, and the
-* floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
-.option reltol=2e-3 klu bypass=0 method=gear
-
 * logic supply of its own, so its share can be told apart
 vddl vddl_source 0 {vdd}
 rddl vddl_source vddl 0.5
