@@ -65,13 +65,20 @@ pending:
 test: all unit logic signoff pending
 
 # whole modulator at typical on the default sine, with a plot of its code and spectrum
+# The randomizer reports every 32 clocks in the run's log, which is printed here each minute.
+SIM_LOG := build/signoff/baftrim.sim.mod_sine/spec/mod_sine/tt/run.log
 sim: all deps
-	signoff sim $(CONFIG) mod_sine --corner tt
+	rm -f $(SIM_LOG)
+	signoff sim $(CONFIG) mod_sine --corner tt & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null; do \
+	    sleep 60; grep -s "randomizer:" $(SIM_LOG) | tail -n 1 || true; \
+	done; \
+	wait $$pid
 	$(PYTHON) scripts/plot_code.py build/signoff/baftrim.sim.mod_sine/spec/mod_sine/tt/modulator.txt build/sim/modulator.png
 
-# CPU time of one clock cycle of the whole modulator at ss_cold, outside CI
+# CPU time of one clock cycle of the whole modulator at three corners, one run at a time, outside CI
 cost: all deps
-	signoff sim benches/cost.toml mod_cost --corner ss_cold
+	for corner in tt ss_cold ff_cold; do signoff sim benches/cost.toml mod_cost --corner $$corner; done
 
 clean:
 	rm -rf build

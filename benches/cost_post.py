@@ -3,7 +3,9 @@ import os
 import re
 import sys
 
-CYCLES = 16
+PERIOD = 390.625e-9
+# the 16 timed cycles and the 480 ns run that places the decision breakpoints
+CYCLES = 16 + 480e-9 / PERIOD
 
 
 def main():

@@ -29,8 +29,9 @@ vhigh high_src 0 {vdd}
 rhigh high_src high 100
 rlow low 0 100
 
+xcontrol vdda 0 low high low high sample sampleb clear dac_control
 xdut vdda 0 inp inn refp refn vcm vcmi topp topn high low low
-+ low high low high high low high low
++ low high low sample sampleb clear
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 dac_unit
 
 * set the trim code from the control block

@@ -15,13 +15,9 @@ rinn inn_source inn 100
 
 * four reset cycles and twelve more, timed
 .control
-set num_threads=1
-* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points.
-* 14, twice ngspice's default: every decision lies inside the bench's breakpoint window, and the
-* settled charges do not depend on the step; 28 changed a decision in a 14-cycle run at tt.
-set xtrtol=14
 save v(t6) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.y1p) v(xdut.y1n)
 tran 10n 6.25u 0 20n
 rusage all
 .endc
+.include benches/decision_check.inc
 .end

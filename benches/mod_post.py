@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.bitstream import cycle_instants, levels_from_counts, sample_at, thermometer_counts  # noqa: E402
 from measure.meancode import mean_code_error  # noqa: E402
 from measure.sinefit import amplitude_error_db, fit_sine  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import analysis_seconds, read_wrdata  # noqa: E402
 from model.loop import IdealLoop  # noqa: E402
 
 PERIOD = 390.625e-9
@@ -20,9 +20,9 @@ COUNT_INSTANT = 300e-9
 Y1_INSTANT = 378e-9
 BITS = [f"v(t{i})" for i in range(6, -1, -1)]
 
-DC_SETTLE = 32
+DC_SETTLE = 4
 DC_AVERAGE = 128
-SINE_SETTLE = 12
+SINE_SETTLE = 4
 SINE_CYCLES = 256
 SINE_CYCLES_PER_SAMPLE = 20e3 * PERIOD
 
@@ -94,13 +94,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["dc", "sine"])
     parser.add_argument("--record", help="wrdata file (default: modulator.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--log", help="ngspice log with rusage (default: run.log in $SIGNOFF_DIR)")
     args = parser.parse_args()
 
     path = args.record or os.path.join(environment("SIGNOFF_DIR"), "modulator.txt")
+    cpu = analysis_seconds(args.log or os.path.join(environment("SIGNOFF_DIR"), "run.log"))
     vdd = float(environment("SIGNOFF_VDD"))
     print(f"reading {path}")
     time, vectors = read_wrdata(path)
     figures = dc_figures(time, vectors, vdd) if args.bench == "dc" else sine_figures(time, vectors, vdd)
+    figures["cpu_s"] = cpu
+    figures["cpu_cycle_s"] = cpu * PERIOD / time[-1]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -6,6 +6,37 @@
 * floating summing nodes of integ1 lost about 0.35 % of y1 a cycle, a 1 % gain error in mod_dc.
 .option reltol=2e-3 klu bypass=0 method=gear
 
+.control
+set num_threads=1
+
+* ngspice cuts trtol to 1 when XSPICE devices are present, which tripled the time points.
+* 14, twice ngspice's default: every decision lies inside the bench's breakpoint window, and the
+* settled charges do not depend on the step; 28 changed a decision in a 14-cycle run at tt.
+set xtrtol=14
+.endc
+.include benches/body_off.inc
+
+* place the decision breakpoints on this run's own latch clock
+* lclk moves by tens of ps within a run, so a run of two cycles finds it and the breakpoints then
+* cover it from 4.5 ns before to 4.5 ns after. benches/decision_check.inc, at the end of the run,
+* makes sure that it stayed there.
+.control
+save v(xdut.lclk)
+tran 0.5n 480n 0 20n
+meas tran lclk_edge when v(xdut.lclk)=0.9 rise=2
+let window = lclk_edge - 390.625n - 2n - 4.5n
+set decision_edge = $&lclk_edge
+let w0 = window
+let w1 = window + 1.5n
+let w2 = window + 3n
+let w3 = window + 4.5n
+let w4 = window + 6n
+let w5 = window + 7.5n
+let w6 = window + 9n
+alter @vdecide[pwl] = [ 0 0 0.5n 0 1.6n 1m $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 184.6n 1m 186.9n 0 379.9n 1m 382.1n 0 390.625n 0 ]
+echo decision breakpoints from $&w0 s after phi1
+.endc
+
 * supplies
 vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 0.5
@@ -31,16 +62,21 @@ rphi1 phi1_source phi1 100
 vphi2 phi2_source 0 pulse(0 {vdd} 197.3125n 1n 1n 183n 390.625n)
 rphi2 phi2_source phi2 100
 
-* breakpoints every 1.5 ns while the flash latches decide
-* The latches decide 32 to 45 ns after phi1 rises (lclk over the corners, phases_timing), on nodes
-* whose charge lies below ngspice's charge tolerance, and a single time step across a decision left
-* them in a random state. After each breakpoint ngspice restarts with a tenth of the spacing, so the
-* steps stayed under 0.8 ns from 28 to 49 ns. Spacings of 1 and 1.5 ns gave the same levels in
-* 14-cycle runs at tt and ss_cold, apart from the first decision after reset, which is taken on a
-* y2 of zero; without breakpoints levels disagreed with y2 by up to 400 mV.
-* The source drives only its own resistor.
-vdecide decide 0 pwl(0 0 28n 0m 29.5n 1m 31n 0m 32.5n 1m 34n 0m 35.5n 1m 37n 0m 38.5n 1m 40n 0m
-+ 41.5n 1m 43n 0m 44.5n 1m 46n 0m 47.5n 1m 49n 0m 390.625n 0) r=0
+* breakpoints while the flash latches decide, and before the edges of the phases
+* The latches decide on nodes whose charge lies below ngspice's charge tolerance, and a single time
+* step across a decision left them in a random state. After each breakpoint ngspice restarts with a
+* tenth of the spacing, so 1.5 ns keeps the steps under 0.8 ns; without breakpoints levels
+* disagreed with y2 by up to 400 mV. The window below spans lclk at every corner (32 to 45 ns after
+* phi1) and serves the two cycles that find this run's own lclk; the control block at the top of
+* this file then narrows it to 9 ns around that edge.
+* At ff_cold Newton failed to converge several times a cycle, 100 iterations each, on steps of 0.4
+* to 1 ns across the edges of p1, p1d, p2 and p2d. One breakpoint inside each phase ramp and one
+* before each delayed edge keep those steps short; at tt they cost a few per cent (design notes).
+* The source runs from phi1's first corner, so its period adds no breakpoint, and drives only its
+* own resistor.
+vdecide decide 0 pwl(0 0 0.5n 0m 1.6n 1m 26n 0m 27.5n 1m 29n 0m 30.5n 1m 32n 0m 33.5n 1m 35n 0m
++ 36.5n 1m 38n 0m 39.5n 1m 41n 0m 42.5n 1m 44n 0m 45.5n 1m 47n 0m 184.6n 1m 186.9n 0m 379.9n 1m
++ 382.1n 0m 390.625n 0) r=0 td=2n
 rdecide decide 0 1k
 
 * reset for four cycles, released in the gap before a phase 1

@@ -33,22 +33,20 @@ vn n_src 0 0
 rn n_src n 100
 vzero zero_src 0 0
 rzero zero_src zero 100
-vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp1d p1d_src 0 0
 rp1d p1d_src p1d 100
 vp1db p1db_src 0 {vdd}
 rp1db p1db_src p1db 100
-vp2 p2 0 0
-vp2b p2b 0 {vdd}
 vp2d p2d_src 0 0
 rp2d p2d_src p2d 100
 vp2db p2db_src 0 {vdd}
 rp2db p2db_src p2db 100
 vtrim trim 0 0
 
+xcontrol vdda 0 zero p1b p1d p1db sample sampleb clear dac_control
 xdut vdda 0 inp inn refp refn vcm vcmi topp topn p n zero
-+ p1 p1b p1d p1db p2 p2b p2d p2db
++ p1d p2d p2db sample sampleb clear
 + trim trim trim trim trim trim trim trim dac_unit
 
 .control

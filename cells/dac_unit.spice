@@ -1,5 +1,5 @@
 * dac_unit trimmed DAC unit
-.subckt dac_unit vdda vssa inp inn refp refn vcm vcmi topp topn p n zero p1 p1b p1d p1db p2 p2b p2d p2db
+.subckt dac_unit vdda vssa inp inn refp refn vcm vcmi topp topn p n zero p1d p2d p2db sample sampleb clear
 + trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * complement the line
@@ -8,16 +8,6 @@ xpbn pb p vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 xpbp pb p vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnbn nb n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbp nb n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* enable sampling in p1d unless zero
-* minimum nor, 1 um series pfets into the 8 um of input nfet gates
-xsan1 sample p1db vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsan2 sample zero vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsap1 sa1 zero vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsap2 sample p1db sa1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.84 um into the 16 um of input pfet gates
-xsbn sampleb sample vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsbp sampleb sample vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * enable vcm in p1d on zero, or in p2d on the null line
 * minimum and-or-invert, pfets twice the nfets
@@ -34,15 +24,6 @@ xvap5 vcmonb zero va4 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 * 0.84 um, drives both vcm switch gates
 xvon vcmon vcmonb vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xvop vcmon vcmonb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-
-* pulse the trim reset from p1 rising to p1d rising
-* The pulse lasts only as long as p1d lags p1, 1 to 2 ns. A partial reset is enough, because the
-* charge that the trim moves does not depend on the level of its middle nodes.
-* minimum nor, the load is two minimum gates
-xcln1 clear p1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcln2 clear p1d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclp1 cl1 p1d vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclp2 clear p1b cl1 vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sample the inputs
 * lvt pair, 4 and 8 um hold ron near 2 kohm at mid-rail at ss_cold, where both halves are weak
@@ -122,6 +103,5 @@ cw_mid mid vssa 1f
 cw_low low vssa 1f
 cw_refpx refpx vssa 2f
 cw_refnx refnx vssa 2f
-cw_sample sample vssa 2f
 cw_vcmon vcmon vssa 2f
 .ends dac_unit

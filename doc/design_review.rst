@@ -37,9 +37,11 @@ project.
      - A 128-cycle mean taken from reset is off by 1.3 % at 0.85 V in the ideal loop, and ota1's
        offset adds one to one.
      - serious
-     - mod_dc lets the loop settle 32 cycles after rst and averages 128. ota1's offset sigma is
+     - mod_dc lets the loop settle 4 cycles after rst, where the ideal loop's mean error is
+       already steady, and averages 128. ota1's offset sigma is
        designed for 1 mV or less.
-     - tests/test_meancode.py on ideal-loop bitstreams (1 mV or better after 32 cycles, large
+     - tests/test_meancode.py on ideal-loop bitstreams (1 mV or better after the settle count,
+       the worst error over the input range steady from it, large
        error without the settling); mod_dc and dc_code_mismatch at every corner.
    * - R4
      - A PMOS input pair at vcmi = 0.5 V leaves its tail no room at ss_cold, and mid-rail
@@ -63,8 +65,10 @@ project.
      - d_cosim draws no supply current, so the power row would leave out the logic.
      - minor
      - The power bench runs the randomizer as its synthesised netlist on the kit's standard
-       cells.
-     - power prints total_mw and logic_mw (clocked against stopped).
+       cells, in a run of its own on the modulator's phi1 and rst, and adds its supply power to
+       that of the modulator run, in which the randomizer is in d_cosim.
+     - power prints total_mw and logic_mw, the gates' whole supply power, and fails if the
+       gates' selects do not step.
    * - R7
      - A p-side trim moves a unit's differential weight by half its span, so a per-side count
        overstates the span in sigma.

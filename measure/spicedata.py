@@ -1,4 +1,6 @@
 # ngspice wrdata reader
+import re
+
 import numpy as np
 
 
@@ -34,3 +36,12 @@ def read_wrdata(path):
             vectors[name] = data[:, column]
             column += 1
     return data[:, 0], vectors
+
+
+def analysis_seconds(path):
+    """CPU seconds of a run's analyses, from the rusage report in its ngspice log."""
+    with open(path) as handle:
+        match = re.search(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read(), re.M)
+    if match is None:
+        raise ValueError(f"{path}: no rusage report")
+    return float(match.group(1))

@@ -15,4 +15,16 @@ module randomizer_cosim (
         .sel  (sel)
     );
 
+    // report progress in the simulator's log every 32 clocks after reset
+    int unsigned clocks;
+    always_ff @(posedge controls[3]) begin
+        if (controls[2]) begin
+            clocks <= 0;
+        end else begin
+            clocks <= clocks + 1;
+            if ((clocks + 1) % 32 == 0)
+                $display("randomizer: %0d clock cycles after reset", clocks + 1);
+        end
+    end
+
 endmodule

@@ -32,6 +32,8 @@ def write_record(path, vin_of_time, cycles, y1_gain=1.0, drop_bit=False):
     columns = [bits[i] for i in range(6, -1, -1)] + [0.9 + y1 / 2, 0.9 - y1 / 2, 0.9 + vin / 2, 0.9 - vin / 2]
     if drop_bit:
         columns[0][(time >= 80 * PERIOD) & (time < 81 * PERIOD)] = 0.9
+    with open(os.path.join(os.path.dirname(path), "run.log"), "w") as handle:
+        handle.write("Total analysis time (seconds) = 612.5\n")
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(names) + "\n")
         for row in zip(time, *columns):
@@ -57,7 +59,7 @@ def sine(t):
 
 def test_sine_of_the_ideal_loop_agrees_with_itself(tmp_path):
     path = str(tmp_path / "modulator.txt")
-    write_record(path, sine, 272)
+    write_record(path, sine, 264)
     code, figures = post("sine", path)
     assert code == 0
     assert figures["amp_err_db"] < 0.05
@@ -68,7 +70,7 @@ def test_sine_of_the_ideal_loop_agrees_with_itself(tmp_path):
 
 def test_sine_sees_a_y1_twice_too_large(tmp_path):
     path = str(tmp_path / "modulator.txt")
-    write_record(path, sine, 272, y1_gain=2.0)
+    write_record(path, sine, 264, y1_gain=2.0)
     code, figures = post("sine", path)
     assert code == 0
     assert figures["y1_rms_err_pct"] == pytest.approx(100, abs=5)
@@ -77,16 +79,18 @@ def test_sine_sees_a_y1_twice_too_large(tmp_path):
 @pytest.mark.parametrize("vin", [-0.6, 0.05, 0.85])
 def test_dc_of_the_ideal_loop(tmp_path, vin):
     path = str(tmp_path / "modulator.txt")
-    write_record(path, lambda t: vin, 164)
+    write_record(path, lambda t: vin, 136)
     code, figures = post("dc", path, {"SIGNOFF_VIN_DC": str(vin)})
     assert code == 0
     assert figures["code_error_pct"] < 0.1
     assert figures["cycles"] == 128
+    assert figures["cpu_s"] == pytest.approx(612.5)
+    assert figures["cpu_cycle_s"] == pytest.approx(612.5 / 136, rel=0.01)
 
 
 def test_dc_against_a_wrong_input_reads_the_difference(tmp_path):
     path = str(tmp_path / "modulator.txt")
-    write_record(path, lambda t: 0.05, 164)
+    write_record(path, lambda t: 0.05, 136)
     code, figures = post("dc", path, {"SIGNOFF_VIN_DC": "0.06"})
     assert code == 0
     assert figures["code_error_pct"] == pytest.approx(1.0, abs=0.1)
@@ -96,8 +100,10 @@ def test_short_garbled_or_missing_record_fails(tmp_path):
     path = str(tmp_path / "modulator.txt")
     write_record(path, lambda t: 0.05, 100)
     assert post("dc", path, {"SIGNOFF_VIN_DC": "0.05"})[0] != 0
-    write_record(path, lambda t: 0.05, 164, drop_bit=True)
+    write_record(path, lambda t: 0.05, 136, drop_bit=True)
     assert post("dc", path, {"SIGNOFF_VIN_DC": "0.05"})[0] != 0
     assert post("dc", str(tmp_path / "absent.txt"), {"SIGNOFF_VIN_DC": "0.05"})[0] != 0
-    write_record(path, lambda t: 0.05, 164)
+    write_record(path, lambda t: 0.05, 136)
     assert post("dc", path)[0] != 0
+    os.remove(str(tmp_path / "run.log"))
+    assert post("dc", path, {"SIGNOFF_VIN_DC": "0.05"})[0] != 0

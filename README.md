@@ -63,9 +63,9 @@ You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icaru
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 272 cycles (about 40 minutes) and writes build/sim/modulator.png with its code and spectrum |
+| `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 264 cycles (about half an hour), prints the cycles simulated every minute and writes build/sim/modulator.png with its code and spectrum |
 | `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
-| `make cost` | Times 16 cycles of the whole modulator at ss_cold and prints the CPU seconds a cycle |
+| `make cost` | Times 16 cycles of the whole modulator at tt, ss_cold and ff_cold, one run at a time, and prints the CPU seconds a cycle of each |
 | `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |
 
 Both make targets first make a Python environment in build/venv with the packages of requirements.txt.
@@ -74,13 +74,14 @@ Both make targets first make a Python environment in build/venv with the package
 
 | Folder | Contents |
 |---|---|
-| cells | One SPICE subcircuit a block: bias, ota1, integ1, ota2, integ2, comparator, flash, dac_unit, butterfly, dac1, phases and the top level baftrim |
+| cells | One SPICE subcircuit a block: bias, ota1, integ1, ota2, integ2, comparator, flash, dac_unit, dac_control (sampling enable and trim clear shared by the units), butterfly, dac1, phases and the top level baftrim |
 | rtl | The randomizer in SystemVerilog and its d_cosim wrapper |
 | model | The ideal loop in Python, with the randomizer and butterfly bit for bit as in the circuit |
 | benches | ngspice decks, one a bench, and the scripts that turn their output into figures |
-| measure | Measurement code (loop gain, settling, noise, sine fit, mean code, power), tested in tests/ |
+| measure | Measurement code (loop gain, settling, noise, sine fit, mean code, power, flash decisions), tested in tests/ |
 | signoff | The configuration, the locked limits and the pending list |
 | doc | Design review table and design notes |
+| scripts | The randomizer's synthesis and netlist conversion, the code plot, and check_decisions.py, which checks a whole-modulator record's flash decisions against their inputs and integ1's charge across phase 1 |
 
 ## Ports of the modulator
 

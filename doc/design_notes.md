@@ -4,7 +4,7 @@ Each entry is a design failure met while building baftrim, with its cause and th
 
 ## Simulation cost of the whole modulator
 
-The whole modulator has about 1,250 MOSFETs: dac1 with its butterfly about 730, the flash 189, integ2 152, integ1 59, the phases block 39 and the bias 13. The plan allows 6 s of CPU a clock cycle at ss_cold. Each figure below is from a 16-cycle run at ss_cold from rst, the deck of `make cost` (bench mod_cost, a copy of mod_dc with 0.05 V in and a shorter transient) with the settings of its row, alone on the machine.
+The whole modulator had 1,184 MOSFETs in its first landing: dac1 with its butterfly about 730, the flash 189, integ2 152, integ1 59, the phases block 39 and the bias 13. A clock cycle costs a few hundred time points, about four Newton iterations each, and at every iteration every device is evaluated, so the cost goes as devices times iterations. The first plan allowed 6 s of CPU a clock cycle at ss_cold. Each figure in the first table is from a 16-cycle run at ss_cold from rst, the deck of `make cost` (bench mod_cost, a copy of mod_dc with 0.05 V in and a shorter transient) with the settings of its row.
 
 | Attempt | Time points a cycle | Seconds a cycle | Latch decisions |
 |---|---|---|---|
@@ -23,7 +23,7 @@ The kept settings cost 8.3 s a cycle at ss_cold (make cost, timed while three ot
 
 - **Device bypass broke charge conservation.** With bypass on, ngspice skips a device whose terminal voltages moved less than its tolerance and keeps its old charge. The summing nodes of integ1 float in phase 1 while y1 is kicked by integ2's sampling, and each Cint1 lost about 3.5 mV of its differential charge a cycle at y1 = 0.88 V, a leak of 0.35 % of y1 a cycle. In the second-order loop y1 averages about the input, so the leak became a compressive gain error of about 1 %: mod_dc read 0.85 % at -0.6 and 0.85 V at tt. Found in scratch copies of mod_dc at 0.85 V that saved the summing nodes (14 to 20 cycles at tt); without bypass the charge of each Cint1 held within 0.2 mV through phase 1. The mod benches run with bypass off.
 
-CI needs about 30 whole-modulator runs: mod_dc at three inputs and four mismatch samples at each of the four corners (28 runs of 164 cycles), mod_sine (272 cycles) and power (two runs of 24 cycles). In the CI run of 2026-12-21 on a clean clone of commit 3da09ae, eight at a time on the machine's eight cores, a mod_dc run took 26 to 27 minutes at tt, ss_cold and ss_hot, and about 54 minutes at ff_cold, where some scratch runs shared the machine; mod_sine took 43 minutes. That run was stopped after 105 minutes with twelve mismatch runs still to go; it would have taken about two hours, against CI's 120-minute limit. CI's earlier run with device bypass on took 93 minutes. Further attempts, each a 14-cycle scratch copy of mod_dc at 0.85 V, alone or four at a time:
+CI needed 18 whole-modulator runs: mod_dc at three inputs at each of the four corners and four mismatch samples at tt (16 runs of 164 cycles), mod_sine (272 cycles) and power (two runs of 24 cycles). In the CI run of 2026-12-21 on a clean clone of commit 3da09ae, eight at a time on the machine's eight cores, a mod_dc run took 26 to 27 minutes at tt, ss_cold and ss_hot, and about 54 minutes at ff_cold, where some scratch runs shared the machine; mod_sine took 43 minutes. That run was stopped after 105 minutes, before its last mismatch runs; the CI of commit 3f8cce1 on a clean clone took 76 minutes with the machine to itself. CI's earlier run with device bypass on took 93 minutes. Further attempts, each a 14-cycle scratch copy of mod_dc at 0.85 V, alone or four at a time:
 
 | Attempt | Effect | Kept |
 |---|---|---|
@@ -41,6 +41,37 @@ CI needs about 30 whole-modulator runs: mod_dc at three inputs and four mismatch
 - **The solver dominated.** SPARSE spent as long factoring as evaluating devices. KLU and device bypass halved the cost of an iteration. KLU is used in transient runs only, because it breaks .noise.
 - **Trapezoidal ringing flipped latches.** With the trapezoidal rule the logic nodes rang from one time point to the next, and SR latches in the flash changed state in the middle of phase 2. The mod benches use Gear integration.
 - **Time steps jumped over the flash decisions.** With loose tolerances a single step of 6 ns crossed the whole rise of lclk and the latches' regeneration, and comparators with 100 to 200 mV at their inputs came out wrong in about 10 % of decisions (scratch copies of mod_dc that saved the flash's inputs, 16 cycles after reset at tt, 112 decisions, not kept in the project). The charge on the latch nodes lies below ngspice's charge tolerance, so its error estimate does not see the decision. A tighter chgtol, a lower xtrtol or a tighter reltol each fixed it at higher cost. The benches keep reltol 2e-3 and place breakpoints every 1 ns from 26 to 51 ns after each phi1, where lclk rises at every corner (32 to 45 ns), after which the one decision of 112 at tt that differed from its input's sign had under 1 mV at that input. Later, with bypass off, breakpoints every 1.5 ns from 28 to 49 ns gave the same levels as every 1 ns in 14-cycle runs at tt and ss_cold (apart from the first decision after reset, taken on a y2 of zero) with a fifth fewer time points, and are kept. A smooth window source in place of the breakpoints let steps of 6 ns through and changed levels.
+
+### Second round
+
+CI aims at 3.5 CPU-hours of simulation, so that it ends within 120 minutes on two cores: about 3.4 s of CPU a cycle at tt, with ff_cold no dearer. Each lever below was judged with scripts/check_decisions.py on 28-cycle scratch copies of mod_cost at 0.45 V at the corners named: every flash decision against the differential sampling-plate voltage at its latch clock (none may disagree by more than the 16 mV of the threshold row, and no comparator's ones and zeros may overlap), and the change of the voltage across integ1's integrating capacitors from the end of phase 2 to 195 ns. Iteration counts do not depend on the load on the machine. CPU seconds do, by up to 1.6 times over one day here, so CPU is only compared between runs made side by side.
+
+| Lever | Effect | Evidence | Kept |
+|---|---|---|---|
+| Body resistors off (rbodymod = 0 on every MOSFET, named from the run's own expanded netlist, benches/body_off.inc) | equations 6,995 to 3,443; CPU 0.87 at tt, 0.89 at ss_cold, 0.94 at ff_cold, iterations within 2 % | no decision wrong or overlapping at the three corners; the same codes at ss_cold with y1 within 10 uV; at tt and ff_cold the first decision after reset, a tie on y2 = 0, went the other way | yes |
+| Sampling enable and trim clear shared by the eight units (cells/dac_control.spice, drivers eight and four times the per-unit gates) | 1,184 to 1,114 MOSFETs | dac_trim at tt (9.76 sigma, no bit error), switch_ron at ss_cold (1,985 and 2,231 ohm, as before) and dac1_route at tt (no route error) rerun with `signoff sim` | yes |
+| A breakpoint inside each falling ramp of phi1 and phi2 and one before p1d and p2d fall | ff_cold iterations -37 %, tt +7 % (16-cycle runs) | decisions as above | yes |
+| One inside the rising ramp of phi1 and one before p1d rises | ff_cold -13 %, tt +3 % | decisions as above | yes |
+| Breakpoints every 0.5 ns from 186 to 191 ns and from 381.3 to 386.3 ns | ff_cold -28 %, tt +30 % | | no |
+| itl4 = 20 | the same iterations: ngspice keeps its limit of 100 | | no |
+| Decision breakpoints over 9 ns around the run's own lclk, found by a 480 ns run first, in place of 28 to 49 ns | about -8 % at tt, with 1.2 cycles added by the first run | no decision wrong or overlapping at tt, ss_cold, ss_hot and ff_cold; the run fails if lclk moves 1.5 ns from where the window was placed (benches/decision_check.inc), and it moved 11 to 59 ps | yes |
+| The same from 3 ns before lclk | at ff_cold a decision 11.5 mV below its threshold came out 1 (overlap 7.6 mV) | | no |
+| Trapezoidal rule with the kept breakpoints | iterations -15 to -21 % | at tt a comparator's ones and zeros overlapped by 6.5 mV, and integ1's step at the end of phase 1 read 0.4 to 1.3 times its value with Gear | no |
+| Settle 4 cycles after rst instead of 32 | mod_dc 164 to 136 cycles, mod_sine 272 to 264 | in the ideal loop the worst 128-cycle mean error over -0.9 to 0.9 V is steady from the third cycle (3.2 mV after 4 cycles, 3.5 after 32), and at the three DC inputs 4 and 32 cycles give the same errors, 0.45, 0.89 and 0.45 mV (tests/test_meancode.py) | yes |
+| Logic's power from a run of its own | power is one 24-cycle run of the modulator with the randomizer in d_cosim, plus the randomizer's 131 standard cells alone on the same phi1 and rst (56 s), in place of two 24-cycle runs of both | logic 0.0032 mW against 0.0030 mW, total 1.2214 mW against 1.22 mW (signoff sim of power at tt) | yes |
+
+- **integ1 steps at the end of phase 1.** The voltage across Cint1 holds through phase 1 (0.01 mV per volt of y1 up to 185 ns) and then steps by about -0.6 mV per volt of y1 in the 10 ns in which p1 and p1d fall, at every corner. With the kept breakpoints it reads -0.69 to -0.72 mV/V at tt, against -0.56 mV/V with the first landing's steps and -0.67 mV/V with breakpoints every 0.25 ns from 183 to 189 ns, so the longer steps under-read a real step. It leaks about 0.07 % of y1 a cycle, within the DC row, and is left to the circuit work on integ1.
+- **The narrow window needs its own lclk.** lclk rises 33.9 ns after the cycle starts at ff_cold, 38.3 ns at ss_cold and 40.1 ns at tt, and the first edge after the operating point comes 1.4 ns later than the rest, so the window is placed on the second edge.
+
+Side by side with the first landing's deck, `make cost` (16 timed cycles at 0.05 V) gave, in CPU seconds a simulated cycle:
+
+| Corner | First landing | Kept settings | Iterations, first landing and kept |
+|---|---|---|---|
+| tt | 6.59 | 5.52 | 14,476 and 16,471 |
+| ss_cold | 5.51 | 5.00 | 14,480 and 17,204 |
+| ff_cold | 12.13 | 5.56 | 28,093 and 18,963 |
+
+The kept settings include the 1.2-cycle run that places the window in their cycle count. ff_cold now costs what tt costs. At tt a cycle is 0.84 of the first landing's, well short of the 0.5 that 3.4 s needs: the extra breakpoints take back much of what the lighter devices save, and what is left is about 1,100 MOSFETs at 4.4 iterations a time point and 230 time points a cycle.
 
 ## ota1 and integ1
 
