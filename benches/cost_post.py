@@ -4,8 +4,8 @@ import re
 import sys
 
 PERIOD = 390.625e-9
-# the 16 timed cycles and the 480 ns run that places the decision breakpoints
-CYCLES = 16 + 480e-9 / PERIOD
+# the 16 timed cycles and the 620 ns run that places the decision breakpoints
+CYCLES = 16 + 620e-9 / PERIOD
 
 
 def main():

@@ -17,15 +17,19 @@ set xtrtol=14
 .include benches/body_off.inc
 
 * place the decision breakpoints on this run's own latch clock
-* lclk moves by tens of ps within a run, so a run of two cycles finds it and the breakpoints then
-* cover it from 4.5 ns before to 4.5 ns after. benches/decision_check.inc, at the end of the run,
-* makes sure that it stayed there.
+* lclk moves by tens of ps within a run, so a run of two cycles finds its edges, and breakpoints
+* then cover the decision from 4.5 ns before lclk rises to 4.5 ns after, and the latches' reset
+* from 0.75 ns before lclk falls to 0.75 ns after. A single step of 0.7 ns across that reset at
+* ss_hot left one SR latch at its balance point, which long steps then held for a whole phase 2.
+* benches/decision_check.inc, at the end of the run, makes sure that lclk stayed there.
 .control
 save v(xdut.lclk)
-tran 0.5n 480n 0 20n
+tran 0.5n 620n 0 20n
 meas tran lclk_edge when v(xdut.lclk)=0.9 rise=2
-let window = lclk_edge - 390.625n - 2n - 4.5n
+meas tran lclk_reset when v(xdut.lclk)=0.9 fall=2
 set decision_edge = $&lclk_edge
+set reset_edge = $&lclk_reset
+let window = lclk_edge - 390.625n - 2n - 4.5n
 let w0 = window
 let w1 = window + 1.5n
 let w2 = window + 3n
@@ -33,8 +37,10 @@ let w3 = window + 4.5n
 let w4 = window + 6n
 let w5 = window + 7.5n
 let w6 = window + 9n
-alter @vdecide[pwl] = [ 0 0 0.5n 0 1.6n 1m $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 184.6n 1m 186.9n 0 379.9n 1m 382.1n 0 390.625n 0 ]
-echo decision breakpoints from $&w0 s after phi1
+let r0 = lclk_reset - 390.625n - 2n - 0.75n
+let r1 = r0 + 1.5n
+alter @vdecide[pwl] = [ 0 0 0.5n 0 1.6n 1m $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 184.6n 1m 186.9n 0 $&r0 1m $&r1 0 379.9n 1m 382.1n 0 390.625n 0 ]
+echo decision breakpoints from $&w0 s and reset breakpoints from $&r0 s after phi1
 .endc
 
 * supplies

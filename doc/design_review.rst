@@ -55,12 +55,16 @@ project.
      - No CPU budget for the whole-modulator runs, which would take over two hours at the real
        cost of about 5 s a cycle.
      - serious
-     - The mod benches take the simulator's own steps (with breakpoints only while the flash
-       latches decide), save only t[6:0] and y1, and the faults run on block benches. CI runs
-       about 5,000 cycles of the whole modulator (28 mod_dc runs of 164 cycles, mod_sine and
-       power), and a cycle costs 8.3 s at ss_cold against the 6 s aimed at, so this stays open
-       (cycle_cost in signoff/pending).
-     - The timed 16-cycle run at ss_cold in the design notes; CI's duration at each landing.
+     - The mod benches take the simulator's own steps, with breakpoints only where the flash
+       latches decide and reset and at the phase edges, save only what their figures need,
+       settle 4 cycles after rst, and run without the kit's body resistors; the logic's power
+       comes from a run of its own, and the faults run on block benches. CI runs about 2,500
+       cycles of the whole modulator (16 mod_dc runs of 137 cycles, mod_sine and power), at
+       5 to 8 s a cycle; its 5.4 CPU-hours stay over the 3.5 aimed at (cycle_cost in
+       signoff/pending).
+     - `make cost` at tt, ss_cold and ff_cold, the CPU table of the whole-modulator runs in
+       the design notes, scripts/check_decisions.py for each change of the settings, and CI's
+       duration and CPU at each landing.
    * - R6
      - d_cosim draws no supply current, so the power row would leave out the logic.
      - minor

@@ -22,8 +22,8 @@ def test_known_log(tmp_path):
     (tmp_path / "run.log").write_text(LOG)
     code, figures = run(tmp_path)
     assert code == 0
-    # sixteen timed cycles and the 1.23-cycle run that places the decision breakpoints
-    assert abs(figures["cycle_s"] - 161.073 / 17.2288) < 0.01
+    # sixteen timed cycles and the 1.59-cycle run that places the decision breakpoints
+    assert abs(figures["cycle_s"] - 161.073 / 17.5872) < 0.01
     assert abs(figures["run_s"] - 166.5) < 0.1
 
 

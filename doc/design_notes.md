@@ -54,13 +54,14 @@ CI aims at 3.5 CPU-hours of simulation, so that it ends within 120 minutes on tw
 | One inside the rising ramp of phi1 and one before p1d rises | ff_cold -13 %, tt +3 % | decisions as above | yes |
 | Breakpoints every 0.5 ns from 186 to 191 ns and from 381.3 to 386.3 ns | ff_cold -28 %, tt +30 % | | no |
 | itl4 = 20 | the same iterations: ngspice keeps its limit of 100 | | no |
-| Decision breakpoints over 9 ns around the run's own lclk, found by a 480 ns run first, in place of 28 to 49 ns | about -8 % at tt, with 1.2 cycles added by the first run | no decision wrong or overlapping at tt, ss_cold, ss_hot and ff_cold; the run fails if lclk moves 1.5 ns from where the window was placed (benches/decision_check.inc), and it moved 11 to 59 ps | yes |
+| Decision breakpoints over 9 ns around the run's own lclk, found by a first run of 480 ns (620 ns once the reset breakpoints below were added), in place of 28 to 49 ns | about -8 % at tt, with 1.2 cycles added by the first run | no decision wrong or overlapping at tt, ss_cold, ss_hot and ff_cold; the run fails if lclk moves 1.5 ns from where the window was placed (benches/decision_check.inc), and it moved 11 to 59 ps | yes |
 | The same from 3 ns before lclk | at ff_cold a decision 11.5 mV below its threshold came out 1 (overlap 7.6 mV) | | no |
 | Trapezoidal rule with the kept breakpoints | iterations -15 to -21 % | at tt a comparator's ones and zeros overlapped by 6.5 mV, and integ1's step at the end of phase 1 read 0.4 to 1.3 times its value with Gear | no |
 | Settle 4 cycles after rst instead of 32 | mod_dc 164 to 136 cycles, mod_sine 272 to 264 | in the ideal loop the worst 128-cycle mean error over -0.9 to 0.9 V is steady from the third cycle (3.2 mV after 4 cycles, 3.5 after 32), and at the three DC inputs 4 and 32 cycles give the same errors, 0.45, 0.89 and 0.45 mV (tests/test_meancode.py) | yes |
 | Logic's power from a run of its own | power is one 24-cycle run of the modulator with the randomizer in d_cosim, plus the randomizer's 131 standard cells alone on the same phi1 and rst (56 s), in place of two 24-cycle runs of both | logic 0.0032 mW against 0.0030 mW, total 1.2214 mW against 1.22 mW (signoff sim of power at tt) | yes |
 
 - **integ1 steps at the end of phase 1.** The voltage across Cint1 holds through phase 1 (0.01 mV per volt of y1 up to 185 ns) and then steps by about -0.6 mV per volt of y1 in the 10 ns in which p1 and p1d fall, at every corner. With the kept breakpoints it reads -0.69 to -0.72 mV/V at tt, against -0.56 mV/V with the first landing's steps and -0.67 mV/V with breakpoints every 0.25 ns from 183 to 189 ns, so the longer steps under-read a real step. It leaks about 0.07 % of y1 a cycle, within the DC row, and is left to the circuit work on integ1.
+- **An SR latch held at its balance point.** In the CI run of commit 9029009, mod_dc at ss_hot and 0.05 V failed: in cycle 41 after reset t4 sat at 1.197 V through the whole of phase 2, where the post script found no logic level. One time step of 0.73 ns (203.64 to 204.37 ns) crossed the fall of lclk, when the StrongARM resets and its SR latch must hold. The solver left the latch near its balance point, and the long steps that followed held it there, as an implicit method does with an unstable equilibrium when its steps are long against the latch's time constant. Two breakpoints 0.75 ns either side of lclk's fall, found by the same first run as the decision window, keep the steps across the reset short.
 - **The narrow window needs its own lclk.** lclk rises 33.9 ns after the cycle starts at ff_cold, 38.3 ns at ss_cold and 40.1 ns at tt, and the first edge after the operating point comes 1.4 ns later than the rest, so the window is placed on the second edge.
 
 Side by side with the first landing's deck, `make cost` (16 timed cycles at 0.05 V) gave, in CPU seconds a simulated cycle:
@@ -71,7 +72,21 @@ Side by side with the first landing's deck, `make cost` (16 timed cycles at 0.05
 | ss_cold | 5.51 | 5.00 | 14,480 and 17,204 |
 | ff_cold | 12.13 | 5.56 | 28,093 and 18,963 |
 
-The kept settings include the 1.2-cycle run that places the window in their cycle count. ff_cold now costs what tt costs. At tt a cycle is 0.84 of the first landing's, well short of the 0.5 that 3.4 s needs: the extra breakpoints take back much of what the lighter devices save, and what is left is about 1,100 MOSFETs at 4.4 iterations a time point and 230 time points a cycle.
+The kept settings include the 1.2-cycle run that places the window in their cycle count; these runs came before the reset breakpoints, which added 3 % of iterations at tt (16,471 to 16,985) and gave 6.44 s against 7.09 s for the first landing's deck at ss_cold, side by side an hour later. `make cost` alone on the machine, right after, gave 6.82, 7.86 and 7.56 s a simulated cycle at tt, ss_cold and ff_cold, which shows how far the machine's speed moves. ff_cold now costs what tt costs. At tt a cycle is 0.84 of the first landing's, well short of the 0.5 that 3.4 s needs: the extra breakpoints take back much of what the lighter devices save, and what is left is about 1,100 MOSFETs at 4.4 iterations a time point and about 230 time points a cycle.
+
+In the CI run of 2026-12-21 on a clean clone of commit 9029009 (before the reset breakpoints), eight runs at a time on eight cores, the whole-modulator runs cost, from each run's rusage:
+
+| Run | Corner | Cycles simulated | CPU s | s a cycle |
+|---|---|---|---|---|
+| mod_dc -0.6, 0.05, 0.85 V | tt | 137.2 each | 919, 917, 932 | 6.7 to 6.8 |
+| mod_dc 0.05 V, mismatch samples 1 to 4 | tt | 137.2 each | 975, 1005, 893, 918 | 6.5 to 7.3 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_cold | 137.2 each | 998, 929, 952 | 6.8 to 7.3 |
+| mod_dc -0.6, 0.85 V (0.05 V failed, see above) | ss_hot | 137.2 each | 914, 955 | 6.7 to 7.0 |
+| mod_dc -0.6, 0.05, 0.85 V | ff_cold | 137.2 each | 1138, 1118, 1144 | 8.1 to 8.3 |
+| mod_sine | tt | 265.2 | 1817 | 6.9 |
+| power, modulator and logic | tt | 25.5 and 24.3 | 188 and 59 | 7.4 |
+
+With about 940 s for the failed run, the 18 runs took 4.9 CPU-hours, and the block benches about 0.4 more (from each run's wall time, since their decks print no rusage), 5.4 in all: over the 5 CPU-hours bar and the 3.5 aimed at, and listed in signoff/pending (cycle_cost). Runs made two at a time took 0.8 to 1.0 times the CPU a cycle of these, depending on the hour. CI took 49 minutes, of which signoff's spec step took 48.
 
 ## ota1 and integ1
 
