@@ -74,19 +74,19 @@ Side by side with the first landing's deck, `make cost` (16 timed cycles at 0.05
 
 The kept settings include the 1.2-cycle run that places the window in their cycle count; these runs came before the reset breakpoints, which added 3 % of iterations at tt (16,471 to 16,985) and gave 6.44 s against 7.09 s for the first landing's deck at ss_cold, side by side an hour later. `make cost` alone on the machine, right after, gave 6.82, 7.86 and 7.56 s a simulated cycle at tt, ss_cold and ff_cold, which shows how far the machine's speed moves. ff_cold now costs what tt costs. At tt a cycle is 0.84 of the first landing's, well short of the 0.5 that 3.4 s needs: the extra breakpoints take back much of what the lighter devices save, and what is left is about 1,100 MOSFETs at 4.4 iterations a time point and about 230 time points a cycle.
 
-In the CI run of 2026-12-21 on a clean clone of commit 9029009 (before the reset breakpoints), eight runs at a time on eight cores, the whole-modulator runs cost, from each run's rusage:
+In the CI run of 2026-12-21 on a clean clone of commit 3748864, eight runs at a time on eight cores, the whole-modulator runs cost, from each run's rusage:
 
 | Run | Corner | Cycles simulated | CPU s | s a cycle |
 |---|---|---|---|---|
-| mod_dc -0.6, 0.05, 0.85 V | tt | 137.2 each | 919, 917, 932 | 6.7 to 6.8 |
-| mod_dc 0.05 V, mismatch samples 1 to 4 | tt | 137.2 each | 975, 1005, 893, 918 | 6.5 to 7.3 |
-| mod_dc -0.6, 0.05, 0.85 V | ss_cold | 137.2 each | 998, 929, 952 | 6.8 to 7.3 |
-| mod_dc -0.6, 0.85 V (0.05 V failed, see above) | ss_hot | 137.2 each | 914, 955 | 6.7 to 7.0 |
-| mod_dc -0.6, 0.05, 0.85 V | ff_cold | 137.2 each | 1138, 1118, 1144 | 8.1 to 8.3 |
-| mod_sine | tt | 265.2 | 1817 | 6.9 |
-| power, modulator and logic | tt | 25.5 and 24.3 | 188 and 59 | 7.4 |
+| mod_dc -0.6, 0.05, 0.85 V | tt | 137.6 each | 988, 920, 1026 | 6.7 to 7.5 |
+| mod_dc 0.05 V, mismatch samples 1 to 4 | tt | 137.6 each | 1014, 1043, 967, 954 | 6.9 to 7.6 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_cold | 137.6 each | 1047, 1024, 983 | 7.1 to 7.6 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_hot | 137.6 each | 957, 966, 1005 | 7.0 to 7.3 |
+| mod_dc -0.6, 0.05, 0.85 V | ff_cold | 137.6 each | 1137, 1145, 1194 | 8.3 to 8.7 |
+| mod_sine | tt | 265.6 | 1872 | 7.0 |
+| power, modulator and logic | tt | 25.9 and 24.3 | 199 and 72 | 7.7 |
 
-With about 940 s for the failed run, the 18 runs took 4.9 CPU-hours, and the block benches about 0.4 more (from each run's wall time, since their decks print no rusage), 5.4 in all: over the 5 CPU-hours bar and the 3.5 aimed at, and listed in signoff/pending (cycle_cost). Runs made two at a time took 0.8 to 1.0 times the CPU a cycle of these, depending on the hour. CI took 49 minutes, of which signoff's spec step took 48.
+The 18 runs took 5.1 CPU-hours and the block benches about 0.5 more (from each run's wall time, since their decks print no rusage). `.ci/run` prints the CPU of all that it ran: 334.5 minutes of user time and 1.5 of system time, 5.6 CPU-hours, over the 5 CPU-hours bar and the 3.5 aimed at, and listed in signoff/pending (cycle_cost). Runs made alone or two at a time took 0.75 to 1.05 times the CPU a cycle of these, depending on the hour. CI took 50 minutes, of which signoff's spec step took 49.
 
 ## ota1 and integ1
 
