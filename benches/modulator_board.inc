@@ -24,7 +24,9 @@ set xtrtol=14
 * benches/decision_check.inc, at the end of the run, makes sure that lclk stayed there.
 .control
 save v(xdut.lclk)
-tran 0.5n 620n 0 20n
+let first_run = 620n
+print first_run
+tran 0.5n $&first_run 0 20n
 meas tran lclk_edge when v(xdut.lclk)=0.9 rise=2
 meas tran lclk_reset when v(xdut.lclk)=0.9 fall=2
 set decision_edge = $&lclk_edge
@@ -39,7 +41,7 @@ let w5 = window + 7.5n
 let w6 = window + 9n
 let r0 = lclk_reset - 390.625n - 2n - 0.75n
 let r1 = r0 + 1.5n
-alter @vdecide[pwl] = [ 0 0 0.5n 0 1.6n 1m $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 184.6n 1m 186.9n 0 $&r0 1m $&r1 0 379.9n 1m 382.1n 0 390.625n 0 ]
+alter @vdecide[pwl] = [ 0 0 $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 $&r0 1m $&r1 0 390.625n 0 ]
 echo decision breakpoints from $&w0 s and reset breakpoints from $&r0 s after phi1
 .endc
 
@@ -68,22 +70,25 @@ rphi1 phi1_source phi1 100
 vphi2 phi2_source 0 pulse(0 {vdd} 197.3125n 1n 1n 183n 390.625n)
 rphi2 phi2_source phi2 100
 
-* breakpoints while the flash latches decide, and before the edges of the phases
+* breakpoints while the flash latches decide
 * The latches decide on nodes whose charge lies below ngspice's charge tolerance, and a single time
 * step across a decision left them in a random state. After each breakpoint ngspice restarts with a
 * tenth of the spacing, so 1.5 ns keeps the steps under 0.8 ns; without breakpoints levels
-* disagreed with y2 by up to 400 mV. The window below spans lclk at every corner (32 to 45 ns after
+* disagreed with y2 by up to 400 mV. This window spans lclk at every corner (32 to 45 ns after
 * phi1) and serves the two cycles that find this run's own lclk; the control block at the top of
-* this file then narrows it to 9 ns around that edge.
+* this file then narrows it to 9 ns around that edge and adds the latches' reset.
+* The source runs from phi1's first corner, so its period adds no breakpoint, and drives only its
+* own resistor.
+vdecide decide 0 pwl(0 0 26n 0m 27.5n 1m 29n 0m 30.5n 1m 32n 0m 33.5n 1m 35n 0m 36.5n 1m 38n 0m
++ 39.5n 1m 41n 0m 42.5n 1m 44n 0m 45.5n 1m 47n 0m 390.625n 0) r=0 td=2n
+rdecide decide 0 1k
+
+* breakpoints at the edges of the phases
 * At ff_cold Newton failed to converge several times a cycle, 100 iterations each, on steps of 0.4
 * to 1 ns across the edges of p1, p1d, p2 and p2d. One breakpoint inside each phase ramp and one
 * before each delayed edge keep those steps short; at tt they cost a few per cent (design notes).
-* The source runs from phi1's first corner, so its period adds no breakpoint, and drives only its
-* own resistor.
-vdecide decide 0 pwl(0 0 0.5n 0m 1.6n 1m 26n 0m 27.5n 1m 29n 0m 30.5n 1m 32n 0m 33.5n 1m 35n 0m
-+ 36.5n 1m 38n 0m 39.5n 1m 41n 0m 42.5n 1m 44n 0m 45.5n 1m 47n 0m 184.6n 1m 186.9n 0m 379.9n 1m
-+ 382.1n 0m 390.625n 0) r=0 td=2n
-rdecide decide 0 1k
+vedges edges 0 pwl(0 0 0.5n 0m 1.6n 1m 184.6n 0m 186.9n 1m 379.9n 0m 382.1n 1m 390.625n 0) r=0 td=2n
+redges edges 0 1k
 
 * reset for four cycles, released in the gap before a phase 1
 vrst rst_source 0 pwl(0 {vdd} 1.5575u {vdd} 1.5585u 0)
