@@ -1,6 +1,10 @@
 * dac1_route butterfly routing and summed charge of dac1
 .include cells/dac1.spice
 
+* KLU, the faster of ngspice's two direct solvers here; the deck runs only transients, where it
+* gives the same figures as SPARSE (a run at ss_cold side by side)
+.option klu
+
 * feed the supplies
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

@@ -3,6 +3,10 @@
 .include cells/dac1.spice
 .include cells/integ2.spice
 
+* KLU, the faster of ngspice's two direct solvers here; the deck runs only transients, where it
+* gives the same figures as SPARSE (a run at ss_cold side by side)
+.option klu
+
 * step sizes, 1 V on y1 from vin = +1 V with all lines at n, or 50 mV from vin = 0.2429 V with four lines at p
 .param small=0
 .param vin={small ? 1/7+0.1 : 1}

@@ -2,6 +2,10 @@
 .include cells/integ2.spice
 .include cells/flash.spice
 
+* KLU, the faster of ngspice's two direct solvers here; the deck runs only transients, where it
+* gives the same figures as SPARSE (a run at ss_cold side by side)
+.option klu
+
 * supplies and references
 vdda vdda 0 {vdd}
 vcms vcms 0 {vdd/2}

@@ -31,7 +31,7 @@ meas tran lclk_edge when v(xdut.lclk)=0.9 rise=2
 meas tran lclk_reset when v(xdut.lclk)=0.9 fall=2
 set decision_edge = $&lclk_edge
 set reset_edge = $&lclk_reset
-let window = lclk_edge - 390.625n - 2n - 4.5n
+let window = lclk_edge - 390.625n - 2.25n - 4.5n
 let w0 = window
 let w1 = window + 1.5n
 let w2 = window + 3n
@@ -39,7 +39,7 @@ let w3 = window + 4.5n
 let w4 = window + 6n
 let w5 = window + 7.5n
 let w6 = window + 9n
-let r0 = lclk_reset - 390.625n - 2n - 0.75n
+let r0 = lclk_reset - 390.625n - 2.25n - 0.75n
 let r1 = r0 + 1.5n
 alter @vdecide[pwl] = [ 0 0 $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 $&r0 1m $&r1 0 390.625n 0 ]
 echo decision breakpoints from $&w0 s and reset breakpoints from $&r0 s after phi1
@@ -64,10 +64,13 @@ vvcm vcm_source 0 {vdd/2}
 rvcm vcm_source vcm 50
 cvcm vcm 0 100p
 
-* two phases, 185 ns high with 10 ns gaps
-vphi1 phi1_source 0 pulse(0 {vdd} 2n 1n 1n 183n 390.625n)
+* two phases, 185 ns high with 10 ns gaps, each edge 0.5 ns from the clock generator's buffer
+* The edges cross mid-supply at 2.5 and 186.5 ns and at 197.8 and 381.8 ns of each cycle. With
+* 1 ns edges a step of the solver crossed the switching of p1 and p2 in the middle of the ramp, and
+* Newton failed there at ff_cold unless a breakpoint was put inside each ramp (design notes).
+vphi1 phi1_source 0 pulse(0 {vdd} 2.25n 0.5n 0.5n 183.5n 390.625n)
 rphi1 phi1_source phi1 100
-vphi2 phi2_source 0 pulse(0 {vdd} 197.3125n 1n 1n 183n 390.625n)
+vphi2 phi2_source 0 pulse(0 {vdd} 197.5625n 0.5n 0.5n 183.5n 390.625n)
 rphi2 phi2_source phi2 100
 
 * breakpoints while the flash latches decide
@@ -80,14 +83,15 @@ rphi2 phi2_source phi2 100
 * The source runs from phi1's first corner, so its period adds no breakpoint, and drives only its
 * own resistor.
 vdecide decide 0 pwl(0 0 26n 0m 27.5n 1m 29n 0m 30.5n 1m 32n 0m 33.5n 1m 35n 0m 36.5n 1m 38n 0m
-+ 39.5n 1m 41n 0m 42.5n 1m 44n 0m 45.5n 1m 47n 0m 390.625n 0) r=0 td=2n
++ 39.5n 1m 41n 0m 42.5n 1m 44n 0m 45.5n 1m 47n 0m 390.625n 0) r=0 td=2.25n
 rdecide decide 0 1k
 
-* breakpoints at the edges of the phases
+* breakpoints before the delayed edges of the phases
 * At ff_cold Newton failed to converge several times a cycle, 100 iterations each, on steps of 0.4
-* to 1 ns across the edges of p1, p1d, p2 and p2d. One breakpoint inside each phase ramp and one
-* before each delayed edge keep those steps short; at tt they cost a few per cent (design notes).
-vedges edges 0 pwl(0 0 0.5n 0m 1.6n 1m 184.6n 0m 186.9n 1m 379.9n 0m 382.1n 1m 390.625n 0) r=0 td=2n
+* to 1 ns across the edges of p1d and p2d, where the slow ramp of each delay node switches the
+* buffers behind it. One breakpoint before p1d rises and one before p1d and p2d fall keep those
+* steps short (design notes). Times run from phi1's first corner, as above.
+vedges edges 0 pwl(0 0 1.35n 1m 186.65n 0m 381.85n 1m 390.625n 0) r=0 td=2.25n
 redges edges 0 1k
 
 * reset for four cycles, released in the gap before a phase 1

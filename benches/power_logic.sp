@@ -11,7 +11,7 @@ rddl vddl_source vddl 0.5
 cddl vddl 0 1n
 
 * phi1 and rst as the modulator bench drives them, randomizer on (mode = 01)
-vphi1 phi1_source 0 pulse(0 {vdd} 2n 1n 1n 183n 390.625n)
+vphi1 phi1_source 0 pulse(0 {vdd} 2.25n 0.5n 0.5n 183.5n 390.625n)
 rphi1 phi1_source phi1 100
 vrst rst_source 0 pwl(0 {vdd} 1.5575u {vdd} 1.5585u 0)
 rrst rst_source rst 100
