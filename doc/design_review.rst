@@ -56,12 +56,13 @@ project.
        cost of about 5 s a cycle.
      - serious
      - The mod benches take the simulator's own steps, with breakpoints only where the flash
-       latches decide and reset and at the phase edges, save only what their figures need,
-       settle 4 cycles after rst, and run without the kit's body resistors; the logic's power
-       comes from a run of its own, and the faults run on block benches. CI runs about 2,500
-       cycles of the whole modulator (16 mod_dc runs of 137 cycles, mod_sine and power), at
-       5 to 8 s a cycle; its 5.4 CPU-hours stay over the 3.5 aimed at (cycle_cost in
-       signoff/pending).
+       latches decide and reset and before the delayed phase edges, are clocked with 0.5 ns
+       edges, save only what their figures need, settle 4 cycles after rst, and run without
+       the kit's body resistors; the logic's power comes from a run of its own, the transient
+       block benches use KLU, and the faults run on block benches. CI runs about 2,500 cycles
+       of the whole modulator (16 mod_dc runs of 137 cycles, mod_sine and power), at 4 to 10 s
+       a cycle depending on the machine's hour; its 5.9 CPU-hours in the CI run of commit
+       c87881c stay over the 3.5 aimed at (cycle_cost in signoff/pending).
      - `make cost` at tt, ss_cold and ff_cold, the CPU table of the whole-modulator runs in
        the design notes, scripts/check_decisions.py for each change of the settings, and CI's
        duration and CPU at each landing.

@@ -88,6 +88,75 @@ In the CI run of 2026-12-21 on a clean clone of commit 3748864, eight runs at a 
 
 The 18 runs took 5.1 CPU-hours and the block benches about 0.5 more (from each run's wall time, since their decks print no rusage). `.ci/run` prints the CPU of all that it ran: 334.5 minutes of user time and 1.5 of system time, 5.6 CPU-hours, over the 5 CPU-hours bar and the 3.5 aimed at, and listed in signoff/pending (cycle_cost). Runs made alone or two at a time took 0.75 to 1.05 times the CPU a cycle of these, depending on the hour. CI took 50 minutes, of which signoff's spec step took 49.
 
+### Third round
+
+Every count below is from the 16-cycle deck of `make cost` at 0.05 V (transient iterations as ngspice's rusage prints them, the first run that places the windows included), made in scratch copies of its run folder under the start-up file that signoff writes (ngbehavior=hsa; without it the counts differ by up to 5 %, and the few runs made that way are marked). Iterations do not depend on the machine; CPU seconds do.
+
+**Where the iterations go.** ngspice can stop a transient (`stop when time > T`), advance it one accepted time point at a time (`step`) and print the running count of iterations (`rusage totiter`), which gives the iterations of every time point of a cycle. At tt, with the deck of the second round, a cycle took about 1,050 iterations on 194 points: about 200 in each of the five edge regions of the phases (phi1 rising, phi1 falling with p1d, phi2 rising with lclk's fall, phi2 falling with p2d), 200 to 300 in the decision window, and 45 in the two flat stretches; one point of 108 iterations in five cycles, in the decision window. At ff_cold with the edge breakpoints removed, seven points a cycle took 106 to 210 iterations: 0.6 ns into phi1's falling ramp (p1 switching), 0.7 ns into phi2's falling ramp (p2), 0.4 ns into phi1's rising ramp, two as p1d falls and two as p2d falls. Before each, the accepted steps had grown to 0.3 to 0.5 ns, so the step that failed, twice as long, spanned a switching edge; at p1d and p2d the shorter retry failed as well (210 iterations).
+
+**Why a MOSFET costs more here.** The phases block alone (39 MOSFETs, with its loads as in phases_timing) spends 3.0 us of load time an iteration and MOSFET; the whole modulator 5.9 us. The kit's models set each device's sheet resistance from its own width and finger count, so ngspice keeps a copy of the model card for every one of the 1,114 MOSFETs, and the likely cause is that an iteration then reads tens of megabytes of model data. It was not tested further, and the model files are the kit's. Eight copies of the tt deck run at once took 146 to 150 s of CPU each against 154 s alone, so the CPU of CI does not depend on how many runs share the machine; it moves with the hour (the same deck took 5.7 and 4.4 s a cycle at tt, alone, a few minutes apart).
+
+| Change | tt | ff_cold | Kept |
+|---|---|---|---|
+| second round's deck: 1 ns phase edges, six edge breakpoints | 17,054 | 19,786 | reference |
+| no edge breakpoints | 14,295 (no hsa, against 16,868) | 38,115 | no |
+| no edge breakpoints, the phases block's first inverters halved (slower p1, p1d, p2, p2d) | 14,178 | 25,337 | no |
+| the same with them doubled, six edge breakpoints | | 33,295 (no hsa, against 18,764) | no |
+| no edge breakpoints, output drivers of the phases halved | | 33,322 | no |
+| no edge breakpoints, MIM capacitors in place of the PMOS gate capacitors of the delays (a diagnostic) | | 34,524 | no |
+| two breakpoints 0.8 ns before this run's own p1d and p2d falls (found by the first run), or four with the rises | 15,244 and 16,448 | 31,330 and 32,481 | no |
+| only the fixed breakpoints before p1d and p2d fall | 14,802 | 28,728 | no |
+| the falling-edge four only | 16,335 (no hsa) | 22,521 | no |
+| decision window of four breakpoints 3 ns apart over the same 9 ns | 16,172 (no hsa) | 20,628 | no |
+| decision window of five 2.25 ns apart | 16,355 (no hsa) | | no |
+| maximum step 40 ns instead of 20 ns | 16,585 (no hsa); with the 0.5 ns edges below, 15,853 against 15,809 | with the 0.5 ns edges, 17,653 against 18,530 | no: lclk's slip over the run grew to 0.27 and 0.31 ns |
+| abstol 1e-10, abstol 1e-9, vntol 1e-4 | -1.5, +1.0 and -3.0 % (no hsa) | | no |
+| phase edges of 0.5 ns, six edge breakpoints | 17,605 | 21,640 | no |
+| phase edges of 0.5 ns, breakpoints before p1d rises and before p1d and p2d fall | 15,809 | 18,530 | yes |
+| the same with 0.25 ns edges | 16,947 | 18,816 | no |
+| the same with 0.5 ns edges and only the two falling breakpoints | 15,776 | 19,351 | no |
+| the same, the breakpoint sources timed from phi1's new first corner (as committed) | 15,654 | 17,896 | yes |
+| butterfly without the second inverter of each select and of each p line (1,114 to 1,076 MOSFETs) | 15,335 | 17,592 | yes |
+
+- **Edge breakpoints that fit one corner only.** A breakpoint restarts the step at a tenth of the smaller of the last step and the gap to the next breakpoint, so where a breakpoint falls against an edge decides how long the steps across it are. Breakpoints at fixed times suited ff_cold's edges or tt's, and breakpoints placed on this run's own p1d and p2d edges suited neither: Newton still failed as the slow ramp of each delay node switched the buffers behind it. Faster edges made it worse and slower pre-drivers better, but no size removed the failures. The ramps of phi1 and phi2 themselves were the cheapest place to act: with 0.5 ns edges, as a clock generator's buffer gives, p1 and p2 switch right after the ramp's last corner, where the steps restart short, and the three breakpoints that remain sit before the delayed edges. The phases' mid-supply crossings are where they were.
+- **Buffers that repeated their input.** The butterfly inverted each select twice and each p line twice, so that the switches saw the select and the line as they came in. The selects come from the logic's register, which drives eight switch gates and one inverter, and the p lines from the comparators' output inverters, which drive two switch diffusions more; 38 MOSFETs go. dac1_route has no route error at ss_cold and ff_cold, and integ1_step reads 145.5 and 124.27 ns at ss_cold as before (signoff sim of each).
+- **SPARSE in the block benches.** integ1_step, dac1_route, flash_thresholds and integ2_cycle run only transients, and KLU takes 26, 28, 11 and 18 % less CPU than SPARSE at ss_cold, side by side, with the same figures: settle_small 124.27 against 124.22 ns, no route error, threshold error 12.721 mV in both, y2 step error 2.141 against 2.143 mV.
+
+The kept deck, judged with scripts/check_decisions.py on 28-cycle copies of mod_cost at 0.45 V (168 decisions a corner), against the second round's deck in the same way:
+
+| Corner | Wrong decisions and overlap, both decks | integ1 drift in phase 1, second round and kept | Codes that differ of 24 |
+|---|---|---|---|
+| tt | 0 and 0 mV | 0.45 and 0.39 mV | 10 |
+| ss_cold | 0 and 0 mV | 0.27 and 0.24 mV | 15 |
+| ss_hot | 0 and 0 mV | 0.28 and 0.26 mV | 8 |
+| ff_cold | 0 and 0 mV | 0.42 and 0.52 mV | 0 |
+
+The changed edges give each run another trajectory, so codes differ from the first decision on (a tie on y2 = 0). With the butterfly change as well, tt and ff_cold again had no wrong or overlapping decision and drifts of 0.39 and 0.52 mV.
+
+`make cost` of the second round's deck and of the kept deck, the two runs of each corner side by side, 2026-12-21 from 21:19:
+
+| Corner | Second round, s a cycle | Kept, s a cycle | Iterations, second round and kept |
+|---|---|---|---|
+| tt | 4.89 | 4.29 | 17,054 and 15,335 |
+| ss_cold | 5.43 | 4.78 | 17,828 and 16,866 |
+| ff_cold | 6.36 | 5.70 | 19,786 and 17,592 |
+
+ff_cold still takes 1.15 times tt's iterations (1.33 times its CPU in these runs), about one failed Newton solve a cycle more.
+
+In the CI run of 2026-12-21 on a clean clone of commit c87881c (started 21:25, eight runs at a time on eight cores, 53 minutes), the whole-modulator runs cost, from each run's rusage:
+
+| Run | Corner | Cycles simulated | CPU s | s a cycle |
+|---|---|---|---|---|
+| mod_dc -0.6, 0.05, 0.85 V | tt | 137.6 each | 1047, 948, 1046 | 7.0 to 7.7 |
+| mod_dc 0.05 V, mismatch samples 1 to 4 | tt | 137.6 each | 1161, 1206, 950, 896 | 6.6 to 8.9 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_cold | 137.6 each | 1122, 1102, 1091 | 8.0 to 8.2 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_hot | 137.6 each | 1033, 1197, 1234 | 7.6 to 9.1 |
+| mod_dc -0.6, 0.05, 0.85 V | ff_cold | 137.6 each | 1386, 1256, 1382 | 9.2 to 10.2 |
+| mod_sine | tt | 265.6 | 2064 | 7.8 |
+| power, modulator and logic | tt | 25.9 and 24.3 | 214 and 79 | |
+
+The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and system time that `.ci/run` prints), more than the 5.6 of the CI run of commit 3748864 although each cycle asks about 13 % less work (iterations times MOSFETs at tt) and the four transient block benches 11 to 28 % less. The machine was slower: during that CI the kept 16-cycle deck, run once more beside it, took 9.2 s a cycle at tt, against 4.3 s alone at 21:19 and 6.2 s alone at 22:24. Eight copies of one deck had shown no slowing from each other at 20:20, so the cause is not known; it is not in the decks. The bar of 5 CPU-hours is not met in this run, and cycle_cost stays in signoff/pending.
+
 ## ota1 and integ1
 
 - **No tail headroom at ss_cold.** A standard PMOS input pair at an input common mode of 0.3 V left its tail no room at ss_cold. The pair is the kit's low-threshold PMOS, enlarged to 365 um² a device for offset, which adds about 2 pF of input capacitance and lowers the feedback factor to about 0.5.
