@@ -155,7 +155,7 @@ In the CI run of 2026-12-21 on a clean clone of commit c87881c (started 21:25, e
 | mod_sine | tt | 265.6 | 2064 | 7.8 |
 | power, modulator and logic | tt | 25.9 and 24.3 | 214 and 79 | |
 
-The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and system time that `.ci/run` prints), more than the 5.6 of the CI run of commit 3748864 although each cycle asks about 13 % less work (iterations times MOSFETs at tt) and the four transient block benches 11 to 28 % less. The machine was slower: during that CI the kept 16-cycle deck, run once more beside it, took 9.2 s a cycle at tt, against 4.3 s alone at 21:19 and 6.2 s alone at 22:24. Eight copies of one deck had shown no slowing from each other at 20:20, so the cause is not known; it is not in the decks. The bar of 5 CPU-hours is not met in this run, and cycle_cost stays in signoff/pending.
+The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and system time that `.ci/run` prints), more than the 5.6 of the CI run of commit 3748864 although each cycle asks about 13 % less work (iterations times MOSFETs at tt) and the four transient block benches 11 to 28 % less. The machine was slower: during that CI the kept 16-cycle deck, run once more beside it, took 9.2 s a cycle at tt, against 4.3 s alone at 21:19 and 6.2 s alone at 22:24. Eight copies of one deck had shown no slowing from each other at 20:20. From 22:29, the kept 16-cycle deck at tt took 102 s of CPU alone, then 102 to 128 s (111 on average) as eight copies at once, then 76 s alone again: running eight at a time costs about a tenth more, and the machine's own speed moves by a third within minutes. The decks do the same work each time (15,335 iterations in every one of those runs), so CI's CPU figure says as much about the hour as about the design. The bar of 5 CPU-hours is not met in this run, and cycle_cost stays in signoff/pending.
 
 ## ota1 and integ1
 
