@@ -64,12 +64,9 @@ vvcm vcm_source 0 {vdd/2}
 rvcm vcm_source vcm 50
 cvcm vcm 0 100p
 
-* two phases, 185 ns high with 10 ns gaps, each edge 0.5 ns from the clock generator's buffer
-* The edges cross mid-supply at 2.5 and 186.5 ns and at 197.8 and 381.8 ns of each cycle. With
-* 1 ns edges a step of the solver crossed the switching of p1 and p2 in the middle of the ramp, and
-* Newton failed there at ff_cold unless a breakpoint was put inside each ramp (design notes).
-vphi1 phi1_source 0 pulse(0 {vdd} 2.25n 0.5n 0.5n 183.5n 390.625n)
-rphi1 phi1_source phi1 100
+* two phases, 185 ns high with 10 ns gaps; phi1 and rst come from logic_clocks.inc
+* phi2 has phi1's 0.5 ns edges and crosses mid-supply at 197.8 and 381.8 ns of each cycle.
+.include benches/logic_clocks.inc
 vphi2 phi2_source 0 pulse(0 {vdd} 197.5625n 0.5n 0.5n 183.5n 390.625n)
 rphi2 phi2_source phi2 100
 
@@ -94,9 +91,6 @@ rdecide decide 0 1k
 vedges edges 0 pwl(0 0 1.35n 1m 186.65n 0m 381.85n 1m 390.625n 0) r=0 td=2.25n
 redges edges 0 1k
 
-* reset for four cycles, released in the gap before a phase 1
-vrst rst_source 0 pwl(0 {vdd} 1.5575u {vdd} 1.5585u 0)
-rrst rst_source rst 100
 
 * input zero off, every trim at mid-code 128
 rzero zero 0 1k
