@@ -15,7 +15,7 @@ Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal tra
 
 ## Results
 
-Figures come from the CI run of 2026-12-21 on a clean clone of commit c87881c (`.ci/run` with an empty HOME, 53 minutes). "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
+Figures come from the CI run of 2026-12-21 on a clean clone of commit 972427d (`.ci/run` with an empty HOME, 55 minutes). "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ Figures come from the CI run of 2026-12-21 on a clean clone of commit c87881c (`
 | model_agreement (y1 RMS) | at most 10 % | 0.28 % | tt | schematic against the ideal loop |
 | dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.31 % | 0.05 V at ff_cold | schematic |
 | dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.36 % | tt, sample 1 | schematic with the kit's mismatch |
-| power | at most 2.8 mW | 1.22 mW (logic 0.0033 mW) | tt | schematic, logic on standard cells in a run of its own |
+| power | at most 2.8 mW | 1.22 mW (logic 0.0035 mW) | tt | schematic, logic on standard cells in a run of its own |
 | logic_bench, logic_checks, logic_reset | 0 failures, 1,000 checks, 0 unknown | 0, 6,760, 0 | | RTL in Icarus |
 | sndr, thd_trimmed, thd_seeds | | not built yet | | model |
 | flow_setup, flow_hold, flow_violations | | not built yet | | OpenROAD flow |
@@ -55,7 +55,7 @@ The project's own rows, from the same run:
 
 doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). In that run the 18 whole-modulator runs (16 of mod_dc, of which the four mismatch samples run at tt only, mod_sine and power) took 5.7 CPU-hours, eight at a time on eight cores, and all of CI 5.9 (the children's CPU that .ci/run prints), against the 3.5 that CI aims at. The same 16-cycle deck costs 4.3 to 9.2 s of CPU a cycle at tt on this machine depending on the hour and on what else runs, so these figures move by up to two times from one run to the next; the design notes give iteration counts, which do not.
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). In that run the 18 whole-modulator runs (16 of mod_dc, of which the four mismatch samples run at tt only, mod_sine and power) took 5.4 CPU-hours, eight at a time on eight cores, and all of CI 5.8 (the children's CPU that .ci/run prints), against the 3.5 that CI aims at. The same 16-cycle deck costs 4.3 to 9.2 s of CPU a cycle at tt on this machine depending on the hour and on what else runs, so these figures move by up to two times from one run to the next; the design notes give iteration counts, which do not.
 
 ## Using it
 

@@ -119,7 +119,7 @@ Every count below is from the 16-cycle deck of `make cost` at 0.05 V (transient 
 | butterfly without the second inverter of each select and of each p line (1,114 to 1,076 MOSFETs) | 15,335 | 17,592 | yes |
 
 - **Edge breakpoints that fit one corner only.** A breakpoint restarts the step at a tenth of the smaller of the last step and the gap to the next breakpoint, so where a breakpoint falls against an edge decides how long the steps across it are. Breakpoints at fixed times suited ff_cold's edges or tt's, and breakpoints placed on this run's own p1d and p2d edges suited neither: Newton still failed as the slow ramp of each delay node switched the buffers behind it. Faster edges made it worse and slower pre-drivers better, but no size removed the failures. The ramps of phi1 and phi2 themselves were the cheapest place to act: with 0.5 ns edges, as a clock generator's buffer gives, p1 and p2 switch right after the ramp's last corner, where the steps restart short, and the three breakpoints that remain sit before the delayed edges. The phases' mid-supply crossings are where they were.
-- **Buffers that repeated their input.** The butterfly inverted each select twice and each p line twice, so that the switches saw the select and the line as they came in. The selects come from the logic's register, which drives eight switch gates and one inverter, and the p lines from the comparators' output inverters, which drive two switch diffusions more; 38 MOSFETs go. dac1_route has no route error at ss_cold and ff_cold, and integ1_step reads 145.5 and 124.27 ns at ss_cold as before (signoff sim of each).
+- **Buffers that repeated their input.** The butterfly inverted each select twice and each p line twice, so that the switches saw the select and the line as they came in. The selects come from the logic's register, which drives eight switch gates and one inverter, and the p lines from the comparators' output inverters, which drive two switch diffusions more; 38 MOSFETs go. dac1_route has no route error at ss_cold and ff_cold, and integ1_step reads 145.5 and 124.27 ns at ss_cold as before (signoff sim of each). The logic's own power run loads each select with 25 fF instead of the 15 fF of one buffer and its wire: logic 0.0035 mW (signoff sim of power at tt, total 1.2216 mW) against 0.0033 mW with 15 fF (CI run of c87881c).
 - **SPARSE in the block benches.** integ1_step, dac1_route, flash_thresholds and integ2_cycle run only transients, and KLU takes 26, 28, 11 and 18 % less CPU than SPARSE at ss_cold, side by side, with the same figures: settle_small 124.27 against 124.22 ns, no route error, threshold error 12.721 mV in both, y2 step error 2.141 against 2.143 mV.
 
 The kept deck, judged with scripts/check_decisions.py on 28-cycle copies of mod_cost at 0.45 V (168 decisions a corner), against the second round's deck in the same way:
@@ -155,7 +155,7 @@ In the CI run of 2026-12-21 on a clean clone of commit c87881c (started 21:25, e
 | mod_sine | tt | 265.6 | 2064 | 7.8 |
 | power, modulator and logic | tt | 25.9 and 24.3 | 214 and 79 | |
 
-The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and system time that `.ci/run` prints), more than the 5.6 of the CI run of commit 3748864 although each cycle asks about 13 % less work (iterations times MOSFETs at tt) and the four transient block benches 11 to 28 % less. The machine was slower: during that CI the kept 16-cycle deck, run once more beside it, took 9.2 s a cycle at tt, against 4.3 s alone at 21:19 and 6.2 s alone at 22:24. Eight copies of one deck had shown no slowing from each other at 20:20. From 22:29, the kept 16-cycle deck at tt took 102 s of CPU alone, then 102 to 128 s (111 on average) as eight copies at once, then 76 s alone again: running eight at a time costs about a tenth more, and the machine's own speed moves by a third within minutes. The decks do the same work each time (15,335 iterations in every one of those runs), so CI's CPU figure says as much about the hour as about the design. The bar of 5 CPU-hours is not met in this run, and cycle_cost stays in signoff/pending.
+The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and system time that `.ci/run` prints), more than the 5.6 of the CI run of commit 3748864 although each cycle asks about 13 % less work (iterations times MOSFETs at tt) and the four transient block benches 11 to 28 % less. The machine was slower: during that CI the kept 16-cycle deck, run once more beside it, took 9.2 s a cycle at tt, against 4.3 s alone at 21:19 and 6.2 s alone at 22:24. Eight copies of one deck had shown no slowing from each other at 20:20. From 22:29, the kept 16-cycle deck at tt took 102 s of CPU alone, then 102 to 128 s (111 on average) as eight copies at once, then 76 s alone again: running eight at a time costs about a tenth more, and the machine's own speed moves by a third within minutes. The decks do the same work each time (15,335 iterations in every one of those runs), so CI's CPU figure says as much about the hour as about the design. The bar of 5 CPU-hours is not met in this run, and cycle_cost stays in signoff/pending. The CI run of commit 972427d (from 22:45, the same decks with phi1 and rst in one include and the logic's select load corrected) took 55 minutes and 5.8 CPU-hours (348.8 minutes), 5.4 of them in the 18 whole-modulator runs.
 
 ## ota1 and integ1
 
