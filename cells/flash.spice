@@ -25,11 +25,11 @@ xmrb2n brb p2d vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 xmrb2p brb p2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold -3/7 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy0p byp tp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy0n byn tn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcr0p brb tp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
-xcr0n bra tn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy0p tp0 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy0n tn0 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcr0p tp0 brb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
+xcr0n tn0 bra sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
 * minimum lvt gates, reset to vcm in phase 2
 xmtp0n tp0 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp0p tp0 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,11 +38,11 @@ xmtn0p tn0 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xcmp0 vdda vssa tp0 tn0 lclk t0 comparator
 
 * threshold -2/7 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy1p byp tp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy1n byn tn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcr1p brb tp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
-xcr1n bra tn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy1p tp1 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy1n tn1 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcr1p tp1 brb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+xcr1n tn1 bra sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 * minimum lvt gates, reset to vcm in phase 2
 xmtp1n tp1 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp1p tp1 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -51,11 +51,11 @@ xmtn1p tn1 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xcmp1 vdda vssa tp1 tn1 lclk t1 comparator
 
 * threshold -1/7 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy2p byp tp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy2n byn tn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcr2p brb tp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
-xcr2n bra tn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy2p tp2 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy2n tn2 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcr2p tp2 brb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+xcr2n tn2 bra sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 * minimum lvt gates, reset to vcm in phase 2
 xmtp2n tp2 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp2p tp2 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,9 +64,9 @@ xmtn2p tn2 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xcmp2 vdda vssa tp2 tn2 lclk t2 comparator
 
 * threshold 0 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy3p byp tp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy3n byn tn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy3p tp3 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy3n tn3 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
 * minimum lvt gates, reset to vcm in phase 2
 xmtp3n tp3 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp3p tp3 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,11 +75,11 @@ xmtn3p tn3 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xcmp3 vdda vssa tp3 tn3 lclk t3 comparator
 
 * threshold +1/7 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy4p byp tp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy4n byn tn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcr4p bra tp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
-xcr4n brb tn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy4p tp4 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy4n tn4 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcr4p tp4 bra sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+xcr4n tn4 brb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
 * minimum lvt gates, reset to vcm in phase 2
 xmtp4n tp4 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp4p tp4 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -88,11 +88,11 @@ xmtn4p tn4 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xcmp4 vdda vssa tp4 tn4 lclk t4 comparator
 
 * threshold +2/7 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy5p byp tp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy5n byn tn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcr5p bra tp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
-xcr5n brb tn5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy5p tp5 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy5n tn5 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcr5p tp5 bra sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+xcr5n tn5 brb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 * minimum lvt gates, reset to vcm in phase 2
 xmtp5n tp5 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp5p tp5 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -101,11 +101,11 @@ xmtn5p tn5 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218
 xcmp5 vdda vssa tp5 tn5 lclk t5 comparator
 
 * threshold +3/7 V
-* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V
-xcy6p byp tp6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcy6n byn tn6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
-xcr6p bra tp6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
-xcr6n brb tn6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
+* eight 2x2 um units on y2, and on the reference side one unit for every 1/7 V, top plates on the inputs
+xcy6p tp6 byp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcy6n tn6 byn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8 mult=8
+xcr6p tp6 bra sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
+xcr6n tn6 brb sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
 * minimum lvt gates, reset to vcm in phase 2
 xmtp6n tp6 p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtp6p tp6 p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -28,9 +28,9 @@ xmbn1n bn p1d vcm vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 
 xmbn1p bn p1db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * unit capacitors
-* 125 fF, an eighth of cint2
-xcp bp tsp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-xcn bn tsn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+* 125 fF, an eighth of cint2, top plates on the summing side
+xcp tsp bp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+xcn tsn bn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
 
 * est. wire
 cw_rp rp vssa 2f
@@ -45,11 +45,12 @@ cw_bn bn vssa 3f
 * sampling capacitors
 * eight dac2 units, 1 pF, c1 = 1
 * Units keep the ratios exact at every corner, because the kit's cap edge bias does not scale with size.
-xcsp bsp tsp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=8 mult=8
-xcsn bsn tsn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=8 mult=8
+* Top plates go on the summing side, so the bottom plates' substrate capacitance is driven.
+xcsp tsp bsp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=8 mult=8
+xcsn tsn bsn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=8 mult=8
 
 * integrating capacitors
-* eight dac2 units, 1 pF
+* eight dac2 units, 1 pF, top plates on the summing nodes
 xcip sump y2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=8 mult=8
 xcin sumn y2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 m=8 mult=8
 

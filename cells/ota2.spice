@@ -65,13 +65,13 @@ cw_vctrl vctrl vssa 4f
 * switched-capacitor cmfb
 .subckt ota2_cmfb vdda vssa outp outn vcm vbnr vctrl p1 p1b p2 p2b
 
-* sense and refresh capacitors
+* sense and refresh capacitors, top plates toward vctrl
 * smallest kit cap for sensing, the cm loop gain is still above 0.3 of the sinks' gm
-xcca outp vctrl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xccb outn vctrl sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcca vctrl outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xccb vctrl outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * refresh caps twice the sense caps, a cm error falls threefold every cycle
-xcsa sa sb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcsb sc sd sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcsa sb sa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcsb sd sc sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * refresh in phase 2
 * minimum lvt gates pass vcm at ss_cold
