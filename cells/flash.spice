@@ -2,18 +2,20 @@
 .subckt flash vdda vssa y2p y2n refp refn vcm p1 p1b p1d p1db p2 p2b p2d p2db lclk t6 t5 t4 t3 t2 t1 t0
 
 * y2 onto the sampling plates in phase 1, vcm in phase 2
-* 2 um lvt gates, an estimated few ns to settle the plates on y2 at ss_cold
-xmyp1n byp p1d y2p vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmyp1p byp p1db y2p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmyn1n byn p1d y2n vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmyn1p byn p1db y2n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 um lvt gates, about 2 ns with the damping capacitor at ss_cold where 2 um took 9 ns
+xmyp1n byp p1d y2p vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmyp1p byp p1db y2p vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmyn1n byn p1d y2n vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmyn1p byn p1db y2n vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmyp2n byp p2d vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmyp2p byp p2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmyn2n byn p2d vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmyn2p byn p2db vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 800 fF across the sampling plates damps the kick-back that one comparator couples into the others' inputs.
-* ota2 charges it at the start of phase 1 and has recovered well before the latch clock.
-xcd byp byn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* It is discharged every phase 2, and ota2 must recharge it from p1d before the latch clock, which
+* sets ota2's currents. Two halves face opposite ways, so each plate carries one bottom plate.
+xcda byp byn sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
+xcdb byn byp sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
 
 * threshold plates, refn or refp in phase 1, vcm in phase 2
 * 1 um nmos and 2 um lvt pmos, the threshold plates total about 110 fF per net

@@ -28,30 +28,32 @@ xmpd vbpc vbpc pbx vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 p
 xmpt pbx vbpc vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input stage
-* 60 uA tail, six mirror units
-xmtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* lvt pair keeps the tail far from saturation at ss_cold, 2.5 uA/um for gm near 250 uS
-xmina fa inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xminb fb inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 150 uA tail, fifteen mirror units
+* In phase 1 ota2 recharges the flash's 800 fF damping capacitor, reset every phase 2, before the
+* latch clock. That sets the currents here, not the integrating phase.
+xmtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 m=15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lvt pair keeps the tail far from saturation at ss_cold, 1.9 uA/um for gm near 780 uS
+xmina fa inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xminb fb inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* folding sinks, 50 uA each
+* folding sinks, 135 uA each
 * fixed half at 5 uA/um
-xmsfa fa vbnr vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmsfb fb vbnr vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsfa fa vbnr vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xmsfb fb vbnr vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
 * cmfb half, same density so the output cm lands on vcm
-xmsca fa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmscb fb vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsca fa vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xmscb fb vctrl vssa vssa sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
 
-* output branches, 20 uA each
+* output branches, 60 uA each, so the tail's half is also the slew current
 * nmos cascodes at 2.5 uA/um
-xmcna outn vbnc fa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcnb outp vbnc fb vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcna outn vbnc fa vssa sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmcnb outp vbnc fb vssa sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * pmos cascodes at 1.7 uA/um
-xmcpa outn vbpc pa vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmcpb outp vbpc pb vdda sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* pmos sources, two mirror units
-xmspa pa ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmspb pb ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcpa outn vbpc pa vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmcpb outp vbpc pb vdda sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* pmos sources, six mirror units
+xmspa pa ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmspb pb ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 m=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * est. wire
 cw_tail tail vssa 5f
@@ -66,12 +68,12 @@ cw_vctrl vctrl vssa 4f
 .subckt ota2_cmfb vdda vssa outp outn vcm vbnr vctrl p1 p1b p2 p2b
 
 * sense and refresh capacitors, top plates toward vctrl
-* smallest kit cap for sensing, the cm loop gain is still above 0.3 of the sinks' gm
-xcca vctrl outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xccb vctrl outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 25 fF, scaled with the cmfb sinks' gates, so the cm loop gain stays above 0.3 of the sinks' gm
+xcca vctrl outp sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+xccb vctrl outn sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 * refresh caps twice the sense caps, a cm error falls threefold every cycle
-xcsa sb sa sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcsb sd sc sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcsa sb sa sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
+xcsb sd sc sky130_fd_pr__cap_mim_m3_1 w=5.02 l=5.02
 
 * refresh in phase 2
 * minimum lvt gates pass vcm at ss_cold
