@@ -7,6 +7,9 @@
 * KLU, as in the other transient block benches
 .option klu
 
+* vcmi_shift moves the input common mode in the crossing runs (benches/crossings.toml)
+.param vcmi_shift=0
+
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -21,7 +24,8 @@ rrefn refns refn 50
 crefn refn 0 100p
 
 * bias block for ota2 and vcmi, ib1 left open because ota1 is not in this bench
-xbias vdda 0 ib1 ib2 vcmi bias
+xbias vdda 0 ib1 ib2 vcmib bias
+vshift vcmi vcmib {vcmi_shift}
 .nodeset v(xbias.n1)=0.63 v(xbias.n2)={vdd-1.3}
 
 * two phases with 0.5 ns edges, as on the modulator board

@@ -6,6 +6,9 @@
 * gives the same figures as SPARSE (a run at ss_cold side by side)
 .option klu
 
+* vcmi_shift moves the input common mode in the crossing runs (benches/crossings.toml)
+.param vcmi_shift=0
+
 * supplies and references
 vdda vdda 0 {vdd}
 vcms vcms 0 {vdd/2}
@@ -17,7 +20,7 @@ crefp refp 0 100p
 vrefns refns 0 {vdd/2-4/7}
 rrefn refns refn 50
 crefn refn 0 100p
-vcmis vcmis 0 0.3
+vcmis vcmis 0 {0.3 + vcmi_shift}
 rcmi vcmis vcmi 50
 ccmi vcmi 0 100p
 iib ib 0 10u

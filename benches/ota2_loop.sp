@@ -7,6 +7,9 @@
 .param ph1=1
 .param ph2=0
 
+* vcmi_shift moves the input common mode in the crossing runs (benches/crossings.toml)
+.param vcmi_shift=0
+
 * supplies and references
 vdda vdda 0 {vdd}
 vcms vcms 0 {vdd/2}
@@ -18,7 +21,7 @@ crefp refp 0 100p
 vrefns vrefns 0 {vdd/2-4/7}
 rrefn vrefns refn 50
 crefn refn 0 100p
-vcmis vcmis 0 0.3
+vcmis vcmis 0 {0.3 + vcmi_shift}
 rcmi vcmis vcmi 50
 ccmi vcmi 0 100p
 iib ib 0 10u

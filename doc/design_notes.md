@@ -174,6 +174,8 @@ The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and syst
 - **CMFB node without DC path.** At the operating point the control node sat near 0 V with the outputs at vdda, and recovery took over six cycles. integ2's reset ties y2p and y2n to vcm, the refresh capacitors are twice the sense capacitors, and rst is held for at least three cycles.
 - **DAC2 steps off by 16 mV at ss and ff.** The kit's MIM edge term does not scale with size, so a 1 pF plate and 125 fF units changed ratio with the corner. Cs2 and Cint2 are built from eight units each.
 - **Flash thresholds off by more than 16 mV.** Kick-back from comparators far from their thresholds coupled through the shared sampling-plate nets. Neutralising dummies did not help and isolation switches starved the comparators' input common mode. An 800 fF capacitor across the sampling plates fixed it at tt (2 to 6 mV); ss_cold still reads 12.7 mV.
+- **The flash decided before its plates reached y2.** The 800 fF damping capacitor across the sampling plates is discharged every phase 2, and ota2 recharged it from p1d with about 14 uA a side at ss_cold, through 2 um switches with a time constant near 9 ns. When the latch clock rose, the plates were 268 mV short of y2 = 0.69 V at ss_cold and 71 to 79 mV short at the other corners, and 7 of the 112 decisions taken 20 mV beside a threshold were wrong at ss_cold (flash_plates, signoff sim at each corner). flash_thresholds drives y2 through 1 kohm and integ2_cycle reads y2 at the end of phase 2, so neither could see it. ota2 now has a 150 uA tail and 60 uA output branches (60 and 20 uA before), and the flash's sampling switches are 8 um wide. The plates then lie within 2.5 mV of y2 at ss_cold and 0.2 mV at the other corners, every decision is right, and flash_thresholds reads 6.1 mV at every corner. ota2 draws 288 uA at tt instead of 131 uA. With weaker ota2 currents the plate error at ss_cold was 21 mV (120 and 40 uA) and 8.2 mV (120 and 50 uA).
+- **Damping on y2 did not hold the plates.** With the capacitor across y2, where it is never reset, the plates settled before the latch clock, but the kick-back went undamped. The kick as the latches' tails turn on is over in about 0.25 ns, faster than a sampling switch can pass it, and it moved the plates by 31 mV at 0.69 V (flash_thresholds 22 mV at tt). In phase 2 the capacitor also loaded ota2, whose crossover fell from 20.9 to 6.2 MHz, and integ2_step read 18.2 mV at ss_hot. The damping stays on the plates, split into two halves facing opposite ways so that each plate carries one bottom plate.
 
 ## DAC, butterfly and phases
 
