@@ -95,7 +95,7 @@ vnsn nsn vcmi 0
 * The inductors are open at every analysed frequency. cmfb gets the level its switched capacitors settle to.
 lsp sp vcmi 1e12
 lsn sn vcmi 1e12
-ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(ib) - v(vcm)'
+ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(xdut.cmref) - v(vcm)'
 rcm1 cmset cmser 1e9
 lcm1 cmser xdut.cmfb 1e12
 

@@ -5,6 +5,10 @@
 .param ph1=0 ph2=1
 .param vdm=0 idm=0 vcm_inj=0 icm_inj=0
 
+* y1 at the peak of a 0.85 V input, held by the dc servo below in the peak runs
+.param ypeak=0.98 hold=0 ysign=1
+.csparam ypeak_v={ypeak}
+
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -63,7 +67,9 @@ cw_topp topp 0 60f
 cw_topn topn 0 60f
 
 * ota1 in a copy of integ1's network, which must follow cells/integ1.spice
-xdut vdda 0 sp sn outp outn vcm ib p1 p1b p2 p2b ota1
+* vidd measures ota1's own supply current
+vidd vdda vddota 0
+xdut vddota 0 sp sn outp outn vcm ib p1 p1b p2 p2b ota1
 xcip sn y1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xcin sp y1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 xt1p topp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -103,17 +109,25 @@ xkrb y1n xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * dc paths for nodes that only capacitors hold
 * The inductors are open at every analysed frequency. cmfb gets the level its switched capacitors settle to.
-lsp sp vcmi 1e12
-lsn sn vcmi 1e12
-ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(ib) - v(vcm)'
+lsp sp dsp 1e12
+lsn sn dsn 1e12
+ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(xdut.cmref) - v(vcm)'
 rcm1 cmset cmser 1e9
 lcm1 cmser xdut.cmfb 1e12
+
+* dc servo of y1
+* With hold = 0 the summing nodes sit at vcmi. With hold = 1 they take vcmi less the error of y1
+* against ysign*ypeak, a dc feedback through the inductors that leaves every ac run untouched.
+edsp dsp vcmi vol='-hold*(v(y1p) - v(y1n) - ysign*ypeak)/2'
+edsn dsn vcmi vol='hold*(v(y1p) - v(y1n) - ysign*ypeak)/2'
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(y1p) v(y1n) v(outp) v(outn) v(sp) v(sn) i(vtp) i(vtn) v(xdut.tail) v(vdda) v(vcm) @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+* Every op here needs gmin stepping, so the first plain Newton attempt is skipped.
+option noopiter
+save v(y1p) v(y1n) v(outp) v(outn) v(sp) v(sn) i(vtp) i(vtn) i(vidd) v(xdut.tail) v(vdda) v(vcm) @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 
 * phase 2, differential
 alter c.xksa.c1 c=1e-21
@@ -125,6 +139,8 @@ let tail_margin = 1000*(v(vdda) - v(xdut.tail) - @m.xdut.xtail.msky130_fd_pr__pf
 echo "tail_margin_mv = $&tail_margin"
 let outcm_err = 1000*((v(outp) + v(outn))/2 - v(vcm))
 echo "outcm_err_mv = $&outcm_err"
+let ota1_idd = 1e6*i(vidd)
+echo "ota1_idd_ua = $&ota1_idd"
 alterparam vdm=1
 reset
 alter c.xksa.c1 c=1e-21
@@ -213,5 +229,57 @@ let cm1_amp = (ac7.v(outp)+ac7.v(outn))/2
 let cm1_net = (ac7.v(y1p)+ac7.v(y1n))/2
 let cm1_i = (ac8.i(vtp)+ac8.i(vtn))/2
 wrdata ota1_loop.dat dm2_amp dm2_net dm2_i gain2 cm2_amp cm2_net cm2_i dm1_amp dm1_net dm1_i gain1 cm1_amp cm1_net cm1_i
+
+* both phases with y1 held at the peak, differential gain at 10 Hz
+* Phase 2 runs at +ypeak and phase 1 at -ypeak, so each phase and each sign is seen once at the
+* cost of two analyses. y1 is read from the output sinks' drains, whose operating point keepopinfo
+* keeps through the ac run, because an op of its own would cost as much again. Each state is kept
+* in variables, because its plot is gone after the next reset.
+option keepopinfo
+alterparam icm_inj=0
+alterparam vdm=1
+alterparam hold=1
+alterparam ph1=0
+alterparam ph2=1
+alterparam ysign=1
+reset
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac lin 1 10 10
+let peak_y1 = @m.xdut.xsoa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsob.msky130_fd_pr__nfet_01v8[vds]
+let peak_gain = (v(outp)-v(outn))/(v(sp)-v(sn))
+let peak_re = real(peak_gain)
+let peak_im = imag(peak_gain)
+set y1_2p = $&peak_y1
+set re_2p = $&peak_re
+set im_2p = $&peak_im
+alterparam ph1=1
+alterparam ph2=0
+alterparam ysign=-1
+reset
+alter c.xksa.c1 c=1e-21
+alter c.xksb.c1 c=1e-21
+alter c.xkra.c1 c=1e-21
+alter c.xkrb.c1 c=1e-21
+ac lin 1 10 10
+let peak_y1 = @m.xdut.xsoa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsob.msky130_fd_pr__nfet_01v8[vds]
+let peak_gain = (v(outp)-v(outn))/(v(sp)-v(sn))
+let peak_re = real(peak_gain)
+let peak_im = imag(peak_gain)
+set y1_1n = $&peak_y1
+set re_1n = $&peak_re
+set im_1n = $&peak_im
+
+* peak data for the post script
+let peak_target = ypeak_v
+let y1_2p = $y1_2p
+let re_2p = $re_2p
+let im_2p = $im_2p
+let y1_1n = $y1_1n
+let re_1n = $re_1n
+let im_1n = $im_1n
+wrdata ota1_peak.dat peak_target y1_2p re_2p im_2p y1_1n re_1n im_1n
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.breakloop import double_injection  # noqa: E402
-from measure.loopgain import loop_figures  # noqa: E402
+from measure.loopgain import held_gain_db, loop_figures  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 
 
@@ -36,7 +36,17 @@ def main():
             raise ValueError(f"ota1 gain {gain} is not a positive real number at {freq[0]} Hz")
     gain_db = min(20 * np.log10(abs(gain)) for gain in gains)
 
+    # op-amp gain with y1 held at the peak, phase 2 at +ypeak and phase 1 at -ypeak
+    path = os.path.join(folder, "ota1_peak.dat")
+    print(f"reading {path}")
+    _, peak = read_wrdata(path)
+    states = {}
+    for name, sign in (("2p", 1), ("1n", -1)):
+        states[f"phase {name[0]}"] = (sign, peak[f"y1_{name}"][0], complex(peak[f"re_{name}"][0], peak[f"im_{name}"][0]))
+    gain_peak_db = held_gain_db(peak["peak_target"][0], states)
+
     print(f"gain_db = {gain_db:.2f}")
+    print(f"gain_peak_db = {gain_peak_db:.2f}")
     print(f"pm_deg = {min(figures['dm1']['pm_deg'], figures['dm2']['pm_deg']):.2f}")
     print(f"cm_pm_deg = {min(figures['cm1']['pm_deg'], figures['cm2']['pm_deg']):.2f}")
     print(f"pm_phi1_deg = {figures['dm1']['pm_deg']:.2f}")

@@ -19,6 +19,13 @@ xpn2 vbn2 ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=1
 * 4.08/2 diode, 1/12 of the output sinks
 xnb2 vbn2 vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.08 l=2 nf=1 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
 
+* refresh reference
+* 4.08/2, a copy of the vbn2 diode, 10 uA into a 6/2 diode at the ib density, so cmref sits at the ib level
+* The refresh capacitors and the tie recharge onto cmref every phase 2. On ib they moved the gates
+* of the tail and of the vbn and vbp3 mirrors, which took about 150 ns to recover.
+xnr cmref vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=4.08 l=2 nf=1 ad=1.1832 as=1.1832 pd=8.74 ps=8.74
+xpr cmref cmref vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 * cascode bias
 * 6/2, 10 uA
 xpn3 vbnc ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -31,8 +38,8 @@ xrnc ncr vssa vssa sky130_fd_pr__res_high_po w=0.5 l=90
 * two 5.34/8 in series, 10 uA from the sink bias
 xnp3 vbp3 vbn np3 vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
 xnp3s np3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
-* 12/8 lvt diode, 1/3.5 of the top sources
-xpb3 vbp3 vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=8 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 36/8 lvt diode, 1/3.5 of the top sources
+xpb3 vbp3 vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=8 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * tail
 * 64/2, 100 uA, 0.27 V saturation, about 0.35 V of margin above it at ss_cold
@@ -60,21 +67,24 @@ xnca o1a vbnc fa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=2
 xncb o1b vbnc fb vssa sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * top sources
-* 42/8 lvt, 35 uA at 0.4 V saturation, fits under o1 at ss_cold
-xta o1a vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xtb o1b vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=42 l=8 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* 126/8 lvt, 35 uA at 0.25 V saturation
+* The first cut's 42/8 kept only 17 mV above saturation fast and hot at 1.71 V. Three times the width keeps 0.28 V.
+xta o1a vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=126 l=8 nf=1 ad=36.54 as=36.54 pd=252.58 ps=252.58
+xtb o1b vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=126 l=8 nf=1 ad=36.54 as=36.54 pd=252.58 ps=252.58
 
 * common-mode control
 * The control node drives the sinks through a mirror, because the second stage inverts once more.
-* 10.2/2, 17 uA at the ib diode's density, so cmfb rests at the ib level
+* 10.2/2, 17 uA at the ib diode's density, so cmfb rests at the cmref level
 xmc vmd cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=10.2 l=2 nf=1 ad=2.958 as=2.958 pd=20.98 ps=20.98
 * 4.53/8 diode, 1:1 with each controlled sink
 xmd vmd vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
 
 * output stage
-* 30/0.5 lvt, 130 uA, puts o1 about 0.7 V below vdda
-xoa outp o1a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xob outn o1b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 60/1 lvt, 130 uA, puts o1 about 0.7 V below vdda
+* At the y1 peak each output device keeps about 0.37 V at 1.71 V. L = 1 holds the gain there,
+* where 30/0.5 lost 10 dB fast and hot.
+xoa outp o1a vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xob outn o1b vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * 49/2, 12 times the vbn2 diode, 0.28 V saturation for the 0.34 V low swing
 xsoa outp vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=49 l=2 nf=1 ad=14.21 as=14.21 pd=98.58 ps=98.58
 xsob outn vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=49 l=2 nf=1 ad=14.21 as=14.21 pd=98.58 ps=98.58
@@ -83,9 +93,10 @@ xsob outn vbn2 vssa vssa sky130_fd_pr__nfet_01v8 w=49 l=2 nf=1 ad=14.21 as=14.21
 * 1/8, about 3 kohm, puts the zero past the crossover
 xrza o1a za vssa sky130_fd_pr__res_high_po w=1 l=8
 xrzb o1b zb vssa sky130_fd_pr__res_high_po w=1 l=8
-* 29.85 um square, 1.8 pF, about 11 MHz loop crossover in phase 2 at tt
-xcca za outp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+* 31.4 um square, 2.0 pF, about 10 MHz loop crossover in phase 2 at tt
+* 1.8 pF left 65 degrees in phase 1 fast and hot once the output gates grew to 60/1.
+xcca za outp sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 * switched-capacitor common-mode feedback
 * 8.5 um square, 150 fF sense
@@ -106,18 +117,18 @@ xs2ap rac p1b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0
 xs2b rbc p1 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2bp rbc p1b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* refresh to vcm and the ib level in phase 2
+* refresh to vcm and cmref in phase 2
 * minimum lvt pairs
 xs3a rao p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3ap rao p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs3b rbo p2 vcm vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs3bp rbo p2b vcm vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4a rac p2 ib vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4ap rac p2b ib vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4b rbc p2 ib vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4bp rbc p2b ib vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4a rac p2 cmref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4ap rac p2b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4b rbc p2 cmref vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4bp rbc p2b cmref vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* control node tie while both phases are low
+* control node tie to cmref while both phases are low
 * The tie gives cmfb a DC path at the operating point (t = 0, both phases low), which a purely
 * capacitive CMFB lacks. Its resistor keeps the pull in each 10 ns gap small, and the switches are
 * minimum size so that their charge kick on cmfb stays near 1 mV.
@@ -125,7 +136,7 @@ xs4bp rbc p2b ib vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.5
 xrgt cmfb gr vssa sky130_fd_pr__res_high_po w=0.35 l=108
 * minimum switches
 xgt1 gr p1b gt vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgt2 gt p2b ib vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgt2 gt p2b cmref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * est. wire
 cw_o1a o1a vssa 5f
@@ -135,6 +146,7 @@ cw_fb fb vssa 5f
 cw_tail tail vssa 10f
 cw_vmd vmd vssa 5f
 cw_cmfb cmfb vssa 10f
+cw_cmref cmref vssa 5f
 cw_outp outp vssa 20f
 cw_outn outn vssa 20f
 

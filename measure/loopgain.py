@@ -41,3 +41,26 @@ def loop_figures(freq, loop):
         "ugf_hz": 10 ** log_f,
         "pm_deg": 180 + phase_cross,
     }
+
+
+def held_gain_db(target, states, tolerance=0.01):
+    """Smallest gain in dB of op-amp states with their output held at +target or -target.
+
+    states maps a name to (sign, held output, complex gain at a low frequency). Each held
+    output must lie within tolerance * target of sign * target, and each gain must be finite,
+    positive and nearly real, or the state did not reach the level it stands for.
+    """
+    if not np.isfinite(target) or target <= 0:
+        raise ValueError(f"target {target} is not a positive level")
+    if not states:
+        raise ValueError("no held states")
+    worst = None
+    for name, (sign, held, gain) in states.items():
+        if not np.isfinite(held) or abs(held - sign * target) > tolerance * target:
+            raise ValueError(f"{name}: output held at {held} V, not at {sign * target} V")
+        if not np.isfinite(gain) or gain.real <= 0 or abs(gain.imag) > gain.real:
+            raise ValueError(f"{name}: gain {gain} is not a positive real number")
+        gain_db = 20 * np.log10(abs(gain))
+        if worst is None or gain_db < worst:
+            worst = gain_db
+    return worst

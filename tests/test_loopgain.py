@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.loopgain import loop_figures
+from measure.loopgain import held_gain_db, loop_figures
 
 
 def two_pole(freq, dc_gain, p1, p2):
@@ -46,3 +46,36 @@ def test_garbled_input_fails():
         loop_figures(freq, loop)
     with pytest.raises(ValueError):
         loop_figures(freq[::-1], loop)
+
+
+def held_states(first, second):
+    return {"phase 2, y1 p": (1, 0.9801, complex(first, -2.0)), "phase 1, y1 n": (-1, -0.9799, complex(second, 1.5))}
+
+
+def test_held_gain_takes_the_smaller():
+    # 2000 and 3000 are 66.02 and 69.54 dB; the smaller must win in either order
+    assert held_gain_db(0.98, held_states(2000, 3000)) == pytest.approx(66.02, abs=0.01)
+    assert held_gain_db(0.98, held_states(3000, 2000)) == pytest.approx(66.02, abs=0.01)
+
+
+def test_held_gain_off_level_fails():
+    # an output held at zero or at the other sign did not reach the peak
+    states = held_states(2000, 3000)
+    states["phase 2, y1 p"] = (1, 0.0, complex(2000, 0))
+    with pytest.raises(ValueError):
+        held_gain_db(0.98, states)
+    states["phase 2, y1 p"] = (1, -0.98, complex(2000, 0))
+    with pytest.raises(ValueError):
+        held_gain_db(0.98, states)
+
+
+def test_held_gain_garbled_fails():
+    for gain in (complex(-2000, 0), complex(np.nan, 0), complex(10, 200)):
+        states = held_states(2000, 3000)
+        states["phase 1, y1 n"] = (-1, -0.98, gain)
+        with pytest.raises(ValueError):
+            held_gain_db(0.98, states)
+    with pytest.raises(ValueError):
+        held_gain_db(0.98, {})
+    with pytest.raises(ValueError):
+        held_gain_db(float("nan"), held_states(2000, 3000))
