@@ -13,6 +13,9 @@
 .param period=390.625n
 .param hold={4*period+197.3n}
 
+* vcmi_shift moves the input common mode in the crossing runs (benches/crossings.toml)
+.param vcmi_shift=0
+
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -27,7 +30,8 @@ rrefn vrefns refn 50
 crefn refn 0 100p
 
 * bias
-xbias vdda 0 ib1 ib2 vcmi bias
+xbias vdda 0 ib1 ib2 vcmib bias
+vshift vcmi vcmib {vcmi_shift}
 
 * input
 vinps inps 0 {vdd/2+vin/2}

@@ -9,6 +9,9 @@
 .param ypeak=0.98 hold=0 ysign=1
 .csparam ypeak_v={ypeak}
 
+* vcmi_shift moves the input common mode in the crossing runs (benches/crossings.toml)
+.param vcmi_shift=0
+
 * supplies and references
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -23,7 +26,8 @@ rrefn vrefns refn 50
 crefn refn 0 100p
 
 * bias, with ota2's bias diode on ib2
-xbias vdda 0 ib ib2 vcmi bias
+xbias vdda 0 ib ib2 vcmib bias
+vshift vcmi vcmib {vcmi_shift}
 xd2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input at zero
