@@ -51,10 +51,10 @@ xrna refnx p2d refn vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0
 xrnb bp n refnx vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrnc bn p refnx vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* store the unit charge
+* store the unit charge, top plates on the summing side
 * 11 um square, 0.042 % sigma, the p side smaller by half the trim span
-xcp bp topp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcn bn topn sky130_fd_pr__cap_mim_m3_1 w=11 l=11.03
+xcp topp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcn topn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11.03
 
 * couple the trim through two parallel vpp
 * about 1.6 fF, which sets the span of the p side
