@@ -12,9 +12,10 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     print(f"dac_trim: reading {folder}/trim.txt")
     codes, vectors = read_wrdata(os.path.join(folder, "trim.txt"))
+    # the n side at code 0 is its mim capacitor alone, since no plate of its trim is selected
     unit_side = float(vectors["cn"][0])
     sigma_unit = mim_sigma(unit_side, float(vectors["ca"][0]), float(vectors["mm"][0]))
-    for name, value in trim_figures(codes, vectors["weight"], sigma_unit, unit_side).items():
+    for name, value in trim_figures(codes, vectors["weight"], sigma_unit).items():
         print(f"{name} = {value:.6g}")
 
 

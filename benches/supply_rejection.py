@@ -74,6 +74,8 @@ def main():
         supply_transfer = transfer(name)
         figures[name] = rejection_db(input_transfer, supply_transfer)
         print(f"{name}_db = {figures[name]:.6g}")
+
+        # change of y1 per cycle in uV for each volt of the disturbance, at 20 Hz and at 20 kHz
         print(f"{name}_lasting_uv = {supply_transfer[0] * 1e6:.6g}")
         print(f"{name}_edge_uv = {supply_transfer[-1] * 1e6:.6g}")
     name, value = worst(figures)

@@ -15,11 +15,11 @@ xsbp sampleb sample vdda vdda sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=1 ad=3.8
 * pulse the trim reset from p1 rising to p1d rising
 * The pulse lasts only as long as p1d lags p1, 1 to 2 ns. A partial reset is enough, because the
 * charge that the trim moves does not depend on the level of its middle nodes.
-* four times the former per-unit nor, the load is sixteen minimum gates and their wire
-xcln1 clear p1b vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcln2 clear p1d vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xclp1 cl1 p1d vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclp2 clear p1b cl1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight times the former per-unit nor, the load is thirty-two minimum gates and their wire
+xcln1 clear p1b vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xcln2 clear p1d vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xclp1 cl1 p1d vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xclp2 clear p1b cl1 vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * est. wire, the three nets run along the eight units
 cw_sample sample vssa 20f

@@ -52,55 +52,87 @@ xrnb bp n refnx vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 xrnc bn p refnx vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * store the unit charge, top plates on the summing side
-* 11 um square, 0.042 % sigma, the p side smaller by half the trim span
-xcp topp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xcn topn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11.03
+* 11 um square, 0.042 % sigma, each side smaller by a quarter of the trim span
+xcp topp bp sky130_fd_pr__cap_mim_m3_1 w=11 l=11.015
+xcn topn bn sky130_fd_pr__cap_mim_m3_1 w=11 l=11.015
 
-* couple the trim through two parallel vpp
-* about 1.6 fF, which sets the span of the p side
-xcs bp mid vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=2
+* couple each side's trim through one vpp
+* about 0.8 fF a side, which sets half the span
+xcsp bp midp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=1
+xcsn bn midn vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=1
 
-* weight the trim array 4 + 4 with a one-unit bridge
-* three vpp per unit, so the array is about 24 times the coupling capacitor and the span stays near it
-xct7 plate7 mid vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=24
-xct6 plate6 mid vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=12
-xct5 plate5 mid vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
-xct4 plate4 mid vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
-xcb low mid vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
-xct3 plate3 low vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=24
-xct2 plate2 low vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=12
-xct1 plate1 low vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
-xct0 plate0 low vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
+* weight each trim array 4 + 4 with a one-unit bridge
+* three vpp per unit, so an array is about 48 times its coupling capacitor and the span stays near it
+xctp7 platep7 midp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=24
+xctp6 platep6 midp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=12
+xctp5 platep5 midp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xctp4 platep4 midp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
+xcbp lowp midp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
+xctp3 platep3 lowp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=24
+xctp2 platep2 lowp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=12
+xctp1 platep1 lowp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xctp0 platep0 lowp vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
+xctn7 platen7 midn vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=24
+xctn6 platen6 midn vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=12
+xctn5 platen5 midn vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xctn4 platen4 midn vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
+xcbn lown midn vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
+xctn3 platen3 lown vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=24
+xctn2 platen2 lown vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=12
+xctn1 platen1 lown vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=6
+xctn0 platen0 lown vssa sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield m=3
 
-* switch each trim plate to topp when selected, to vdda when not
-* minimum nfets pass about vcmi; 0.35 um pfets keep leakage into topp near 2 pA
-xts7 plate7 trim7 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu7 plate7 trim7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts6 plate6 trim6 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu6 plate6 trim6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts5 plate5 trim5 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu5 plate5 trim5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts4 plate4 trim4 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu4 plate4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts3 plate3 trim3 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu3 plate3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2 plate2 trim2 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu2 plate2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1 plate1 trim1 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu1 plate1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts0 plate0 trim0 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu0 plate0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switch each trim plate to its side's topp or topn when selected, to vdda when not
+* Both sides carry the same array on the same code, so whatever the unselected plates couple from
+* vdda, and what the plates and middle nodes couple from the substrate, reaches topp and topn alike.
+* minimum nfets pass about vcmi; 0.35 um pfets keep leakage into topp and topn near 2 pA
+xtsp7 platep7 trim7 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup7 platep7 trim7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp6 platep6 trim6 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup6 platep6 trim6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp5 platep5 trim5 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup5 platep5 trim5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp4 platep4 trim4 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup4 platep4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp3 platep3 trim3 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup3 platep3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp2 platep2 trim2 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup2 platep2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp1 platep1 trim1 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup1 platep1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsp0 platep0 trim0 topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtup0 platep0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn7 platen7 trim7 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun7 platen7 trim7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn6 platen6 trim6 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun6 platen6 trim6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn5 platen5 trim5 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun5 platen5 trim5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn4 platen4 trim4 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun4 platen4 trim4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn3 platen3 trim3 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun3 platen3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn2 platen2 trim2 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun2 platen2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn1 platen1 trim1 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun1 platen1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtsn0 platen0 trim0 topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtun0 platen0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset the trim middle nodes to vcmi at the start of phase 1
-* minimum nfets, their charge lands while topp is still held
-xclm mid clear vcmi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcll low clear vcmi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum nfets, their charge lands while the top plates are still held
+xclmp midp clear vcmi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcllp lowp clear vcmi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclmn midn clear vcmi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclln lown clear vcmi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * est. wire
 cw_bp bp vssa 5f
 cw_bn bn vssa 5f
-cw_mid mid vssa 1f
-cw_low low vssa 1f
+cw_midp midp vssa 1f
+cw_lowp lowp vssa 1f
+cw_midn midn vssa 1f
+cw_lown lown vssa 1f
 cw_refpx refpx vssa 2f
 cw_refnx refnx vssa 2f
 cw_vcmon vcmon vssa 2f

@@ -15,15 +15,15 @@ def mim_sigma(capacitance, area_cap, mismatch):
     return mismatch / math.sqrt(area) * capacitance
 
 
-def trim_figures(codes, weights, sigma_unit, unit_side):
+def trim_figures(codes, weights, sigma_unit):
     """Span, step and bit figures of a trimmed unit.
 
     codes and weights give the unit's differential weight (F) at codes 0, 255
-    and every single-bit code. sigma_unit is the sigma of one side's capacitor
-    and unit_side the capacitance of the untrimmed side. A bit is counted as
-    an error when its weight is not within 25 % of its binary share of the
-    span, or when it does not exceed all lower bits together (a backward step
-    at its carry).
+    and every single-bit code. sigma_unit is the sigma of one side's capacitor.
+    A bit is counted as an error when its weight is not within 25 % of its
+    binary share of the span, or when it does not exceed all lower bits
+    together (a backward step at its carry). The mid-code offset is taken
+    against the centre of the span.
     """
     codes = [int(round(code)) for code in codes]
     weights = np.asarray(weights, dtype=float)
@@ -31,8 +31,8 @@ def trim_figures(codes, weights, sigma_unit, unit_side):
         raise ValueError("codes and weights differ in length")
     if not np.all(np.isfinite(weights)):
         raise ValueError("weights hold nan or inf")
-    if not (sigma_unit > 0 and unit_side > 0):
-        raise ValueError("sigma and unit capacitance must be positive")
+    if not sigma_unit > 0:
+        raise ValueError("sigma must be positive")
     table = dict(zip(codes, weights))
     needed = [0, FULL_CODE] + [2**bit for bit in range(BITS)]
     missing = [code for code in needed if code not in table]
@@ -57,7 +57,7 @@ def trim_figures(codes, weights, sigma_unit, unit_side):
         "lsb_ff": span / FULL_CODE * 1e15,
         "bit_errors": errors,
         "sigma_unit_ff": sigma_unit * 1e15,
-        "mid_offset_ff": (table[2**(BITS - 1)] - 2 * unit_side) * 1e15,
+        "mid_offset_ff": (table[2**(BITS - 1)] - base - span / 2) * 1e15,
     }
     for bit, value in enumerate(bit_weights):
         figures[f"bit{bit}_af"] = value * 1e18

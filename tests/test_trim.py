@@ -32,7 +32,7 @@ def test_mim_sigma_known_value():
 def test_binary_trim_figures():
     print("ideal binary trim")
     sigma = 0.1e-15
-    figures = trim_figures(CODES, weights_for(binary()), sigma, UNIT)
+    figures = trim_figures(CODES, weights_for(binary()), sigma)
     span = LSB * 255
     assert figures["span_ff"] == pytest.approx(span * 1e15)
     assert figures["lsb_ff"] == pytest.approx(LSB * 1e15)
@@ -40,13 +40,13 @@ def test_binary_trim_figures():
     assert figures["bit_errors"] == 0
     assert figures["bit0_af"] == pytest.approx(5.0)
     assert figures["bit7_af"] == pytest.approx(640.0)
-    assert figures["mid_offset_ff"] == pytest.approx(128 * LSB * 1e15)
+    assert figures["mid_offset_ff"] == pytest.approx(0.5 * LSB * 1e15)
 
 
 def test_factor_two_in_span_shows():
     print("span doubles with every bit")
-    single = trim_figures(CODES, weights_for(binary()), 0.1e-15, UNIT)
-    double = trim_figures(CODES, weights_for([2 * value for value in binary()]), 0.1e-15, UNIT)
+    single = trim_figures(CODES, weights_for(binary()), 0.1e-15)
+    double = trim_figures(CODES, weights_for([2 * value for value in binary()]), 0.1e-15)
     assert double["span_sigma"] == pytest.approx(2 * single["span_sigma"])
 
 
@@ -54,31 +54,31 @@ def test_swapped_bits_are_errors():
     print("bits 6 and 7 swapped")
     bits = binary()
     bits[6], bits[7] = bits[7], bits[6]
-    assert trim_figures(CODES, weights_for(bits), 0.1e-15, UNIT)["bit_errors"] == 2
+    assert trim_figures(CODES, weights_for(bits), 0.1e-15)["bit_errors"] == 2
 
 
 def test_wrong_bridge_is_an_error():
     print("lower four bits doubled, as with a bridge twice too large")
     bits = [value * (2 if bit < 4 else 1) for bit, value in enumerate(binary())]
-    assert trim_figures(CODES, weights_for(bits), 0.1e-15, UNIT)["bit_errors"] > 0
+    assert trim_figures(CODES, weights_for(bits), 0.1e-15)["bit_errors"] > 0
 
 
 def test_backward_carry_is_an_error():
     print("lower bits 20 % heavy, so every carry from them on steps back")
     bits = [value * (1.2 if bit < 4 else 1) for bit, value in enumerate(binary())]
-    assert trim_figures(CODES, weights_for(bits), 0.1e-15, UNIT)["bit_errors"] == 4
+    assert trim_figures(CODES, weights_for(bits), 0.1e-15)["bit_errors"] == 4
 
 
 def test_falling_weight_is_an_error():
     print("a trim whose weight falls with the code")
     bits = [-value for value in binary()]
-    assert trim_figures(CODES, weights_for(bits), 0.1e-15, UNIT)["bit_errors"] == 8
+    assert trim_figures(CODES, weights_for(bits), 0.1e-15)["bit_errors"] == 8
 
 
 def test_missing_code_fails():
     print("code 128 missing")
     with pytest.raises(ValueError):
-        trim_figures(CODES[:-2] + [255], weights_for(binary())[:-2] + [2 * UNIT], 0.1e-15, UNIT)
+        trim_figures(CODES[:-2] + [255], weights_for(binary())[:-2] + [2 * UNIT], 0.1e-15)
 
 
 def test_garbled_weight_fails():
@@ -86,12 +86,12 @@ def test_garbled_weight_fails():
     weights = weights_for(binary())
     weights[3] = float("nan")
     with pytest.raises(ValueError):
-        trim_figures(CODES, weights, 0.1e-15, UNIT)
+        trim_figures(CODES, weights, 0.1e-15)
 
 
 def test_bad_sigma_fails():
     print("zero sigma")
     with pytest.raises(ValueError):
-        trim_figures(CODES, weights_for(binary()), 0.0, UNIT)
+        trim_figures(CODES, weights_for(binary()), 0.0)
     with pytest.raises(ValueError):
         mim_sigma(-1e-15, 2e-15, 4.7e-3)
