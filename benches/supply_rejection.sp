@@ -4,9 +4,9 @@
 .include cells/integ2.spice
 
 * KLU, the faster of ngspice's two direct solvers here; the deck runs only transients
-* reltol 3e-4 takes 0.6 of the time of 1e-4. Without a disturbance the change of y1 per cycle then
-* stays within about 6 uV, about 80 dB under the 25 mV that the input step gives.
-.option klu reltol=3e-4
+* Keep reltol at 1e-4. With 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with
+* no disturbance, which read as a rejection of 65 dB where 1e-4 reads 88 dB.
+.option klu
 
 * Each disturbance ramps over exactly one clock period, so every instant of the cycle sees an
 * equal share of it, as a slow in-band tone would. A step at one instant would count a path
