@@ -99,12 +99,12 @@ xcca za outp sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 * switched-capacitor common-mode feedback
-* 8.5 um square, 150 fF sense
-xcsa outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcsb outn cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* 8.5 um square, 150 fF sense, top plates on the floating control node
+xcsa cmfb outp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcsb cmfb outn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * 12.1 um square, 300 fF refresh, twice the sense so the loop settles in a few cycles
-xcra rao rac sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xcrb rbo rbc sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcra rac rao sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xcrb rbc rbo sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * refresh caps across the sense caps in phase 1
 * minimum lvt pairs, a few kohm at mid-rail at ss_cold

@@ -78,8 +78,9 @@ project.
      - A p-side trim moves a unit's differential weight by half its span, so a per-side count
        overstates the span in sigma.
      - minor
-     - The span is counted as span/(sqrt(2) sigma_Cu), with the series capacitor from two VPP
-       capacitors.
+     - The span is counted as span/(sqrt(2) sigma_Cu). The trim now acts on both sides of the
+       unit alike, each through one VPP series capacitor, so that no supply sees a net
+       capacitance into the summing nodes.
      - dac_trim at every corner, ff_cold (cap low) included.
    * - C1
      - integ1_step measured inside a 185 ns phase takes its final value before a slow circuit
