@@ -66,8 +66,9 @@ xp2dbn p2db y2 vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87
 xp2dbp p2db y2 vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * delay phi1 for the latch clock
-* 85 um of high-po with the 10 um square pfet gate, about 40 ns at tt
-xr3 b1 r3 vssd sky130_fd_pr__res_high_po w=0.35 l=85
+* 92 um of high-po with the 10 um square pfet gate, about 40 ns at tt
+* 85 um gave 28.6 ns at ss with low resistors and capacitors, under the 30 ns floor.
+xr3 b1 r3 vssd sky130_fd_pr__res_high_po w=0.35 l=92
 xc3 vddd r3 vddd vddd sky130_fd_pr__pfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * minimum, the slow ramp only has to cross its threshold
 xe3n e3 r3 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

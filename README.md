@@ -1,6 +1,6 @@
 # baftrim
 
-baftrim is a second-order, 3-bit switched-capacitor sigma-delta modulator for the audio and sensor ADC of a SKY130 microcontroller. It runs at 2.56 MHz with an oversampling ratio of 64 (20 kHz band) and a ±1 V differential full scale, on the kit's 1.8 V devices. Each of the eight unit capacitors of its first feedback DAC carries an 8-bit trim, coupled through a small series capacitor. A butterfly randomizer reorders the units every cycle, so the mismatch of the units turns into noise, and a search over the trims can set them by making that noise smallest.
+baftrim is a second-order, 3-bit switched-capacitor sigma-delta modulator for the audio and sensor ADC of a SKY130 microcontroller. It runs at 2.56 MHz with an oversampling ratio of 64 (20 kHz band) and a ±1 V differential full scale, on the kit's 1.8 V devices. Each of the eight unit capacitors of its first feedback DAC carries an 8-bit trim on both of its sides, each coupled through a small series capacitor. A butterfly randomizer reorders the units every cycle, so the mismatch of the units turns into noise, and a search over the trims can set them by making that noise smallest.
 
 ```
  inp,inn --> dac1 --> integ1 --y1--> integ2 --y2--> flash --t[6:0]--+--> code out
@@ -66,6 +66,7 @@ You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icaru
 | `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 264 cycles (about half an hour), prints the cycles simulated every minute and writes build/sim/modulator.png with its code and spectrum |
 | `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
 | `make cost` | Times 16 cycles of the whole modulator at tt, ss_cold and ff_cold, one run at a time, and prints the CPU seconds a cycle of each |
+| `make crossings` | Runs the block benches at the crossings of benches/crossings.toml (fast and hot at 1.71 and 1.89 V, fast with high and slow with low resistors and capacitors, ss_cold with vcmi moved 50 mV either way) and writes doc/crossings.md, in about half an hour on six cores |
 | `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |
 
 Both make targets first make a Python environment in build/venv with the packages of requirements.txt.
@@ -80,7 +81,7 @@ Both make targets first make a Python environment in build/venv with the package
 | benches | ngspice decks, one a bench, and the scripts that turn their output into figures |
 | measure | Measurement code (loop gain, settling, noise, sine fit, mean code, power, flash decisions), tested in tests/ |
 | signoff | The configuration, the locked limits and the pending list |
-| doc | Design review table and design notes |
+| doc | Design review table, design notes and the crossing table |
 | scripts | The randomizer's synthesis and netlist conversion, the code plot, and check_decisions.py, which checks a whole-modulator record's flash decisions against their inputs and integ1's charge across phase 1 |
 
 ## Ports of the modulator
