@@ -170,6 +170,7 @@ The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and syst
 - **Gain lost fast and hot.** At ff, 85 C and 1.71 V the 42/8 top sources kept 17 mV above saturation under o1, and ota1_loop read 53.9 dB (48.0 dB with y1 held at ±0.98 V, the peak of a 0.85 V input) against 66 dB. The top sources and their diode are three times wider (126/8 and 36/8) and keep 0.28 V there. At the y1 peak each output device keeps only about 0.37 V at 1.71 V, and with 30/0.5 output devices the gain fell 10 dB at the peak, so they are 60/1; wider or shorter ones gave no more gain there in operating-point runs. The larger output gates cost 4 degrees of phase-1 margin, which a 2.0 pF Miller capacitor gives back. A larger nulling resistor gave it back too, but slowed integ1 to 158 ns at ss_hot and raised the wideband noise to 17.3 uV. ota1_loop now reads 79.1 dB fast and hot and 69.5 dB at the peak there (signoff sim of ota1_loop at ff_cold with temp 85 and vdd 1.71 and 1.89, 2026-12-22). The peak's 3.5 dB of margin is set by the output PMOS, which keeps 58 mV above saturation at that crossing.
 - **Slow tail from the CMFB refresh.** The 300 fF refresh capacitors and the tie recharged onto ib every phase 2. ib biases the tail and the vbn and vbp3 mirrors, which took about 150 ns to recover, so integ1's 50 mV step needed 222 ns at ss_hot. They now return to cmref, a 6/2 diode fed at 10 uA by a copy of the vbn2 branch, and the step settles in 147 ns at ss_hot and 82 to 133 ns at the other corners (signoff sim of integ1_step, 2026-12-22). The output common mode sits 5 to 13 mV lower than before, because cmref and ib differ by a few mV.
 - **Wideband noise, third attempt.** A lower phase-2 noise bandwidth was tried two ways. A 2.2 pF Miller capacitor gave 14.0 uV at tt with 173 ns of full-scale settling at ss_hot, and a 0.42 um phase-2 top-plate switch gave 11.7 uV at tt but 183 ns at ss_hot, over the 180 ns row. Neither reaches the 8 uV budget and neither is kept; the row stays listed with 12.5 to 14.5 uV.
+- **Noise over its row fast and hot.** At ff, 85 C and 1.89 V with low capacitors the noise bench reads 25.17 uV against 25 (23.91 uV at 1.71 V): kT/C of the smaller Cs1 at 85 C gives 13.3 uV, ota1's in-band noise 13.8 uV and its sampled wideband noise 16.3 uV (make crossings, 2026-12-22). The case is kept as the row noise_hot and listed; the wideband term is the one to lower.
 
 ## ota2, integ2 and flash
 
@@ -188,5 +189,6 @@ The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and syst
 - **Input switch too weak at ss_cold.** At 2 and 4 um it reached 4.4 kohm near mid-rail; at 4 and 8 um it peaks at 2.0 kohm.
 - **switch_ron read leakage as resistance.** At 1 MHz the bottom-plate leakage looked like series resistance. The bench measures at 100 MHz and subtracts the off admittance from the on admittance.
 - **Injection in the charge window.** Windows that started after p1d fell picked up about 2 fC of input-switch injection, which bottom-plate sampling cancels in the circuit. dac1_route starts its windows when p1 falls.
+- **Latch clock early at ss with low resistors and capacitors.** The latch clock comes from an RC delay of high-po resistor and PMOS gate, which the low resistor corner shortens. At ss, -40 C and 1.71 V with low resistors and capacitors, lclk_delay read 28.6 ns against its 30 ns floor (make crossings). The resistor is 92 um instead of 85 um, and phases_timing reads 30.6 ns there, 33.9 to 47.5 ns at the four corners and 42.7 ns at ff with high resistors and capacitors (signoff sim of phases_timing on benches/crossings.toml, 2026-12-22). A row of the configuration cannot move the resistor and capacitor corner on its own, so this case is kept in benches/crossings.toml.
 - **Supply coupled through the trim.** The trim array sat on the p side alone and returned its unselected plates to vdda, so in phase 2 topp carried up to 9 fF a unit to vdda and up to 12 fF to the substrate that topn lacked. A capacitance into a top plate passes only the change of the supply between the end of phase 1 and the end of phase 2, which is small in band. The unequal top plates were the real fault, because every common-mode movement of the top plates became a differential charge each cycle, and vcmi follows the supplies. supply_rejection read 32.8 to 50.8 dB at tt and about 35 dB at code 128 at every corner. Each side now carries the same trim array on the same code with half the former coupling capacitor, so a supply or the substrate reaches topp and topn alike, and the bench reads 76.8 dB or more at every corner and code (signoff sim of supply_rejection, 2026-12-22). This costs 18 MOSFETs a unit, 144 in the modulator.
 - **A loose tolerance read as supply coupling.** With reltol 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with no disturbance, which read as 65 dB where reltol 1e-4 reads 88 dB, so supply_rejection keeps 1e-4. Each disturbance ramps over one clock period, because a step at one instant would count twice a path that is sensitive in half of the cycle.
