@@ -16,9 +16,10 @@ xt1p topp p1 vcmi vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.
 xt1n topn p1 vcmi vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top plates to the summing nodes in phase 2
-* 1/0.15 lvt, its resistance with Cs1 also limits the op-amp noise that is sampled
-xt2p topp p2 sn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2n topn p2 sp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.6/0.15 lvt, its resistance with Cs1 also limits the op-amp noise that is sampled
+* 1 um gave 25.2 uV of input noise at ff, 85 C, 1.89 V; 0.42 um slowed integ1 to 183 ns at ss_hot.
+xt2p topp p2 sn vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xt2n topn p2 sp vssa sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * reset complement
 * minimum inverter
