@@ -169,7 +169,7 @@ The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and syst
 - **False operating point in the loop bench.** The bench's common-mode servo found a false operating point through a CMFB switch until a 1 Gohm resistor was put in series with it.
 - **Gain lost fast and hot.** At ff, 85 C and 1.71 V the 42/8 top sources kept 17 mV above saturation under o1, and ota1_loop read 53.9 dB (48.0 dB with y1 held at ±0.98 V, the peak of a 0.85 V input) against 66 dB. The top sources and their diode are three times wider (126/8 and 36/8) and keep 0.28 V there. At the y1 peak each output device keeps only about 0.37 V at 1.71 V, and with 30/0.5 output devices the gain fell 10 dB at the peak, so they are 60/1; wider or shorter ones gave no more gain there in operating-point runs. The larger output gates cost 4 degrees of phase-1 margin, which a 2.0 pF Miller capacitor gives back. A larger nulling resistor gave it back too, but slowed integ1 to 158 ns at ss_hot and raised the wideband noise to 17.3 uV. ota1_loop now reads 79.1 dB fast and hot and 69.5 dB at the peak there (signoff sim of ota1_loop at ff_cold with temp 85 and vdd 1.71 and 1.89, 2026-12-22). The peak's 3.5 dB of margin is set by the output PMOS, which keeps 58 mV above saturation at that crossing.
 - **Slow tail from the CMFB refresh.** The 300 fF refresh capacitors and the tie recharged onto ib every phase 2. ib biases the tail and the vbn and vbp3 mirrors, which took about 150 ns to recover, so integ1's 50 mV step needed 222 ns at ss_hot. They now return to cmref, a 6/2 diode fed at 10 uA by a copy of the vbn2 branch, and the step settles in 147 ns at ss_hot and 82 to 133 ns at the other corners (signoff sim of integ1_step, 2026-12-22). The output common mode sits 5 to 13 mV lower than before, because cmref and ib differ by a few mV.
-- **Wideband noise, third attempt.** A lower phase-2 noise bandwidth was tried two ways. A 2.2 pF Miller capacitor gave 14.0 uV at tt with 173 ns of full-scale settling at ss_hot, and a 0.42 um phase-2 top-plate switch gave 11.7 uV at tt but 183 ns at ss_hot, over the 180 ns row. Neither reaches the 8 uV budget and neither is kept; the row stays listed with 12.5 to 14.5 uV.
+- **Wideband noise, third attempt.** A lower phase-2 noise bandwidth was tried two ways. A 2.2 pF Miller capacitor gave 14.0 uV at tt with 173 ns of full-scale settling at ss_hot, and a 0.42 um phase-2 top-plate switch gave 11.7 uV at tt but 183 ns at ss_hot, over the 180 ns row. Neither reaches the 8 uV budget and neither is kept. A 0.6 um switch, kept for the noise row fast and hot (below), gives 10.9 to 12.9 uV, and the row stays listed.
 - **Noise over its row fast and hot.** At ff, 85 C and 1.89 V with low capacitors the noise bench read 25.17 uV against 25 (23.91 uV at 1.71 V): kT/C of the smaller Cs1 at 85 C gave 13.3 uV, ota1's in-band noise 13.8 uV and its sampled wideband noise 16.3 uV (make crossings, 2026-12-22). integ1's phase-2 top-plate switches are 0.6 um instead of 1 um, which lowers the bandwidth over which ota1's noise is sampled: the bench reads 24.33 uV there and 17.2 to 20.3 uV at the four corners, and integ1 settles in 164 ns at ss_hot instead of 154 ns (signoff sim of noise, integ1_step and ota1_loop at the four corners and of noise_hot, 2026-12-22). The case is kept as the row noise_hot.
 
 ## ota2, integ2 and flash
