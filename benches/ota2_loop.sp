@@ -77,8 +77,8 @@ xflash vdda 0 y2p y2n refp refn vcm p1 p1b p1d p1db p2 p2b p2d p2db lclk q6 q5 q
 
 * dc paths for nodes that only capacitors hold
 * The inductors are open above 1 kHz. The cmfb node gets the voltage that its switched capacitors settle to.
-vsvp svp 0 dc 0.3 ac 0
-vsvn svn 0 dc 0.3 ac 0
+vsvp svp 0 dc {0.3 + vcmi_shift} ac 0
+vsvn svn 0 dc {0.3 + vcmi_shift} ac 0
 lsump sump svp 1e9
 lsumn sumn svn 1e9
 ectl ctl 0 vol='v(vbnr)+(v(outp)+v(outn))/2-v(vcm)'

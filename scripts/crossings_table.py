@@ -14,7 +14,8 @@ def load_rows(config):
     for name in [includes] if isinstance(includes, str) else includes:
         rows.update(load_rows(name))
     for row in data.get("spec", []):
-        rows[row["name"]] = {"min": row.get("min"), "max": row.get("max"), "unit": row.get("unit", "")}
+        rows[row["name"]] = {"min": row.get("min"), "max": row.get("max"), "unit": row.get("unit", ""),
+                             "at": bool(row.get("at"))}
     return rows
 
 
@@ -47,10 +48,15 @@ def table(values, rows, corners):
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     misses = []
+    own = []
     for name in sorted({row for row, _ in values}):
         limits = rows.get(name)
         if limits is None:
             raise SystemExit(f"row {name} has no limits in the configuration")
+        # skip rows that run at their own temperature, supply or parameters
+        if limits["at"]:
+            own.append(name)
+            continue
         cells = []
         for corner in corners:
             value = values.get((name, corner))
@@ -63,6 +69,10 @@ def table(values, rows, corners):
                 misses.append(f"{name} at {corner}: {value:.4g} {limits['unit']} ({limit_text(limits)})")
             cells.append(text)
         lines.append(f"| {name} | {limit_text(limits)} | {limits['unit']} | " + " | ".join(cells) + " |")
+    if own:
+        lines.append("")
+        lines.append("Rows that set their own conditions (" + ", ".join(own) + ") are left out, because each crossing "
+                     "sets the temperature and supply itself.")
     return lines, misses
 
 

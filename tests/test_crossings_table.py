@@ -15,6 +15,12 @@ unit = "dB"
 name = "settle"
 max = 180
 unit = "ns"
+
+[[spec]]
+name = "gain_hot"
+min = 66
+unit = "dB"
+at = {temp = [85]}
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -59,3 +65,11 @@ def test_garbled_value_fails(tmp_path):
 
 def test_unknown_row_fails(tmp_path):
     assert run(tmp_path, values=VALUES + "phase,hot,70,deg,schematic\n").returncode != 0
+
+
+def test_row_with_own_conditions_left_out(tmp_path):
+    result = run(tmp_path, values=VALUES + "gain_hot,hot temp=85,60,dB,schematic\n")
+    assert result.returncode == 0, result.stderr
+    assert "| gain_hot |" not in result.stdout
+    assert "set their own conditions (gain_hot)" in result.stdout
+    assert "gain_hot at" not in result.stdout
