@@ -15,24 +15,24 @@ Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal tra
 
 ## Results
 
-Figures come from the CI run of 2026-12-21 on a clean clone of commit 972427d (`.ci/run` with an empty HOME, 55 minutes). "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
+Figures come from the CI run of 2026-12-22 on a clean clone of commit a5b1785 (`.ci/run` with an empty HOME, 59 minutes). That run ended SIGNOFF FAIL only because the new supply_rejection row, missed at ss_hot, was not yet in signoff/pending; it is listed now. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| ota1_gain | at least 66 dB | 75.0 dB | ss_hot | schematic |
-| ota1_pm (lower of the two phases) | at least 60 deg | 71.3 deg | ff_cold, phase 1 | schematic |
-| ota1_cm_pm | at least 45 deg | 65.4 deg | ff_cold | schematic |
-| integ1_settle | at most 180 ns | 145.5 ns | ss_cold | schematic |
-| noise (20 Hz to 20 kHz, input-referred) | at most 25 uVrms | 20.9 uVrms | tt | schematic (.noise and kT/C) |
-| ota2_pm (lower of the two phases) | at least 60 deg | 94.8 deg | ff_cold, phase 2 | schematic |
-| ota2_cm_pm | at least 45 deg | 85.5 deg | ff_cold | schematic |
-| trim_span | at least 4 sigma | 8.6 sigma | ff_cold | schematic |
+| ota1_gain | at least 66 dB | 86.7 dB | ss_hot | schematic |
+| ota1_pm (lower of the two phases) | at least 60 deg | 69.9 deg | ff_cold, phase 1 | schematic |
+| ota1_cm_pm | at least 45 deg | 66.2 deg | ff_cold | schematic |
+| integ1_settle | at most 180 ns | 163.8 ns | ss_hot | schematic |
+| noise (20 Hz to 20 kHz, input-referred) | at most 25 uVrms | 20.3 uVrms | tt | schematic (.noise and kT/C) |
+| ota2_pm (lower of the two phases) | at least 60 deg | 93.1 deg | ff_cold | schematic |
+| ota2_cm_pm | at least 45 deg | 69.5 deg | ss_cold | schematic |
+| trim_span | at least 4 sigma | 8.79 sigma | ff_cold | schematic |
 | bias_startup | 0.95 to 1.05 | met at every corner | | schematic |
-| sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.0015 dB | tt | schematic against the ideal loop |
-| model_agreement (y1 RMS) | at most 10 % | 0.28 % | tt | schematic against the ideal loop |
-| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.31 % | 0.05 V at ff_cold | schematic |
-| dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.36 % | tt, sample 1 | schematic with the kit's mismatch |
-| power | at most 2.8 mW | 1.22 mW (logic 0.0035 mW) | tt | schematic, logic on standard cells in a run of its own |
+| sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.0010 dB | tt | schematic against the ideal loop |
+| model_agreement (y1 RMS) | at most 10 % | 0.076 % | tt | schematic against the ideal loop |
+| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.18 % | 0.85 V at ss_cold | schematic |
+| dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.13 % | tt, sample 1 | schematic with the kit's mismatch |
+| power | at most 2.8 mW | 1.53 mW | tt | schematic, logic on standard cells in a run of its own |
 | logic_bench, logic_checks, logic_reset | 0 failures, 1,000 checks, 0 unknown | 0, 6,760, 0 | | RTL in Icarus |
 | sndr, thd_trimmed, thd_seeds | | not built yet | | model |
 | flow_setup, flow_hold, flow_violations | | not built yet | | OpenROAD flow |
@@ -42,20 +42,27 @@ The project's own rows, from the same run:
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | ota1_tail, ota2_tail | at least 50 mV | met at every corner | |
+| ota1_gain_hot (ff, 85 C, 1.71 and 1.89 V) | at least 66 dB | 79.1 dB | 1.89 V |
+| ota1_gain_peak (y1 held at ±0.98 V) | at least 66 dB | 79.1 dB | ss_hot |
+| ota1_gain_peak_hot (ff, 85 C, 1.71 and 1.89 V) | at least 66 dB | 69.5 dB | 1.71 V |
+| noise_hot (ff, 85 C, 1.71 and 1.89 V) | at most 25 uVrms | 24.3 uVrms | 1.89 V |
 | ota1_inband_noise | at most 15 uVrms | 11.1 uVrms | ff_cold |
-| ota1_wideband_noise | at most 8 uVrms | 13.8 uVrms, not met | tt |
-| integ1_settle_small (50 mV step) | at most 180 ns | 222 ns, not met | ss_hot |
+| ota1_wideband_noise | at most 8 uVrms | 12.9 uVrms, not met | ff_cold |
+| integ1_settle_small (50 mV step) | at most 180 ns | 155.5 ns | ss_hot |
 | vcmi | 0.2 to 0.4 V | met at every corner | |
-| integ2_step | at most 10 mV | 3.2 mV | ss_hot |
-| flash_thresholds | at most 16 mV | 12.7 mV | ss_cold |
+| integ2_step | at most 10 mV | 3.8 mV | ss_hot |
+| flash_thresholds | at most 16 mV | 6.1 mV | ss_cold |
+| flash_plates (plates against y2 at the latch clock) | at most 4 mV | 1.4 mV | ss_cold |
+| flash_decisions (20 mV beside each threshold) | 0 | 0 | every corner |
 | trim_bits | 0 | 0 | every corner |
 | switch_ron_input, switch_ron_vcm | at most 3 kohm | met at every corner | |
 | dac1_route | 0 | 0 | tt |
-| phase_gap, bottom_delay, bottom_delay_max, trim_reset_window, lclk_delay, lclk_high | | met at every corner (gap 7.98 ns, lclk 31.7 to 44.6 ns) | |
+| supply_rejection (vdda, vddd, vssa at codes 0, 128, 255) | at least 60 dB | 55.3 dB, not met | ss_hot, code 255 |
+| phase_gap, bottom_delay, bottom_delay_max, trim_reset_window, lclk_delay, lclk_high | | met at every corner (gap 7.98 ns, lclk 33.9 to 47.5 ns) | |
 
-doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
+doc/crossings.md gives the block benches at the crossings (`make crossings`). doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). In that run the 18 whole-modulator runs (16 of mod_dc, of which the four mismatch samples run at tt only, mod_sine and power) took 5.4 CPU-hours, eight at a time on eight cores, and all of CI 5.8 (the children's CPU that .ci/run prints), against the 3.5 that CI aims at. The same 16-cycle deck costs 4.3 to 9.2 s of CPU a cycle at tt on this machine depending on the hour and on what else runs, so these figures move by up to two times from one run to the next; the design notes give iteration counts, which do not.
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). In the CI run above the 18 whole-modulator runs (16 of mod_dc, of which the four mismatch samples run at tt only, mod_sine and power) took 5.5 CPU-hours, eight at a time on eight cores, and all of CI 7.4 (the children's CPU that .ci/run prints), against the 3.5 that CI aims at. The same 16-cycle deck costs 4.3 to 9.2 s of CPU a cycle at tt on this machine depending on the hour and on what else runs, so these figures move by up to two times from one run to the next; the design notes give iteration counts, which do not.
 
 ## Using it
 

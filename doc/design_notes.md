@@ -157,6 +157,22 @@ In the CI run of 2026-12-21 on a clean clone of commit c87881c (started 21:25, e
 
 The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and system time that `.ci/run` prints), more than the 5.6 of the CI run of commit 3748864 although each cycle asks about 13 % less work (iterations times MOSFETs at tt) and the four transient block benches 11 to 28 % less. The machine was slower: during that CI the kept 16-cycle deck, run once more beside it, took 9.2 s a cycle at tt, against 4.3 s alone at 21:19 and 6.2 s alone at 22:24. Eight copies of one deck had shown no slowing from each other at 20:20. From 22:29, the kept 16-cycle deck at tt took 102 s of CPU alone, then 102 to 128 s (111 on average) as eight copies at once, then 76 s alone again: running eight at a time costs about a tenth more, and the machine's own speed moves by a third within minutes. The decks do the same work each time (15,335 iterations in every one of those runs), so CI's CPU figure says as much about the hour as about the design. The bar of 5 CPU-hours is not met in this run, and cycle_cost stays in signoff/pending. The CI run of commit 972427d (from 22:45, the same decks with phi1 and rst in one include and the logic's select load corrected) took 55 minutes and 5.8 CPU-hours (348.8 minutes), 5.4 of them in the 18 whole-modulator runs.
 
+### After the circuit repairs
+
+The repairs of the corners and crossings (ota1's top sources and CMFB reference, ota2's current, the trim's second array, the latch-clock delay and integ1's top-plate switches) give the modulator 1,220 MOSFETs, 144 more than before, all of them in the trim arrays. The 28-cycle decision check at 0.45 V took 26,466 iterations at tt before them and 26,874 after, and ff_cold 32,099, with no wrong or overlapping decision at tt, ss_cold, ss_hot and ff_cold and integ1 drifts of 0.40, 0.31, 0.19 and 0.71 mV (scratch copies of mod_cost, 2026-12-22). In the CI run of 2026-12-22 on a clean clone of commit a5b1785 (eight runs at a time on eight cores, 59 minutes), the whole-modulator runs cost, from each run's rusage:
+
+| Run | Corner | Cycles simulated | CPU s | s a cycle |
+|---|---|---|---|---|
+| mod_dc -0.6, 0.05, 0.85 V | tt | 137.6 each | 1071, 1028, 1084 | 7.5 to 7.9 |
+| mod_dc 0.05 V, mismatch samples 1 to 4 | tt | 137.6 each | 1052, 1076, 965, 952 | 6.9 to 7.8 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_cold | 137.6 each | 1160, 1162, 1167 | 8.4 to 8.5 |
+| mod_dc -0.6, 0.05, 0.85 V | ss_hot | 137.6 each | 1085, 1058, 1084 | 7.7 to 7.9 |
+| mod_dc -0.6, 0.05, 0.85 V | ff_cold | 137.6 each | 1239, 1232, 1210 | 8.8 to 9.0 |
+| mod_sine | tt | 265.6 | 2002 | 7.5 |
+| power, modulator and logic | tt | 25.9 and 24.3 | 185 and 63 | |
+
+The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and system time that `.ci/run` prints). The block benches grew from about 0.4 to about 1.9 CPU-hours, most of it in the twelve runs of supply_rejection (19 cycles of dac1, integ1 and integ2 at reltol 1e-4, about 5 minutes each). cycle_cost stays in signoff/pending.
+
 ## ota1 and integ1
 
 - **No tail headroom at ss_cold.** A standard PMOS input pair at an input common mode of 0.3 V left its tail no room at ss_cold. The pair is the kit's low-threshold PMOS, enlarged to 365 um² a device for offset, which adds about 2 pF of input capacitance and lowers the feedback factor to about 0.5.
@@ -191,4 +207,5 @@ The 18 runs took 5.7 CPU-hours and all of CI 5.9 (354.8 minutes of user and syst
 - **Injection in the charge window.** Windows that started after p1d fell picked up about 2 fC of input-switch injection, which bottom-plate sampling cancels in the circuit. dac1_route starts its windows when p1 falls.
 - **Latch clock early at ss with low resistors and capacitors.** The latch clock comes from an RC delay of high-po resistor and PMOS gate, which the low resistor corner shortens. At ss, -40 C and 1.71 V with low resistors and capacitors, lclk_delay read 28.6 ns against its 30 ns floor (make crossings). The resistor is 92 um instead of 85 um, and phases_timing reads 30.6 ns there, 33.9 to 47.5 ns at the four corners and 42.7 ns at ff with high resistors and capacitors (signoff sim of phases_timing on benches/crossings.toml, 2026-12-22). A row of the configuration cannot move the resistor and capacitor corner on its own, so this case is kept in benches/crossings.toml.
 - **Supply coupled through the trim.** The trim array sat on the p side alone and returned its unselected plates to vdda, so in phase 2 topp carried up to 9 fF a unit to vdda and up to 12 fF to the substrate that topn lacked. A capacitance into a top plate passes only the change of the supply between the end of phase 1 and the end of phase 2, which is small in band. The unequal top plates were the real fault, because every common-mode movement of the top plates became a differential charge each cycle, and vcmi follows the supplies. supply_rejection read 32.8 to 50.8 dB at tt and about 35 dB at code 128 at every corner. Each side now carries the same trim array on the same code with half the former coupling capacitor, so a supply or the substrate reaches topp and topn alike, and the bench reads 76.8 dB or more at every corner and code (signoff sim of supply_rejection, 2026-12-22). This costs 18 MOSFETs a unit, 144 in the modulator.
+- **Supply rejection lost again at ss_hot.** With the repairs of ota1, ota2, the latch clock and integ1's top-plate switches merged, supply_rejection read 55.3 to 57.6 dB at ss_hot at every code, 63.7 to 68.6 dB at ss_cold, and 73.6 dB or better at tt and ff_cold (CI run of 2026-12-22 on commit a5b1785), where the trim repair alone had read 76.8 dB or more. A 50 mV step on vdda or vddd moves y1 by 0.6 to 0.9 mV a cycle at ss_hot at every code, so the path is not the trim. At ss_hot and code 0 the bench read 74.6 dB with ota1 as before its repair, 67.2 dB with ota2, integ2 and the flash as before theirs and 66.0 dB with integ1's switches and the phases as before, against 57.4 dB with all of them (scratch copies, signoff sim), so ota1's repair opens most of it. The row is listed until the path is found.
 - **A loose tolerance read as supply coupling.** With reltol 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with no disturbance, which read as 65 dB where reltol 1e-4 reads 88 dB, so supply_rejection keeps 1e-4. Each disturbance ramps over one clock period, because a step at one instant would count twice a path that is sensitive in half of the cycle.
