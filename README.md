@@ -73,7 +73,7 @@ You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icaru
 | `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 264 cycles (about half an hour), prints the cycles simulated every minute and writes build/sim/modulator.png with its code and spectrum |
 | `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
 | `make cost` | Times 16 cycles of the whole modulator at tt, ss_cold and ff_cold, one run at a time, and prints the CPU seconds a cycle of each |
-| `make crossings` | Runs the block benches at the crossings of benches/crossings.toml (fast and hot at 1.71 and 1.89 V, fast with high and slow with low resistors and capacitors, ss_cold with vcmi moved 50 mV either way) and writes doc/crossings.md, in about 20 minutes on five cores |
+| `make crossings` | Runs the block benches at the crossings of benches/crossings.toml (fast and hot at 1.71 and 1.89 V, fast with high and slow with low resistors and capacitors, ss_cold with vcmi moved 50 mV either way) and writes doc/crossings.md, in about 15 minutes on five cores |
 | `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |
 
 Both make targets first make a Python environment in build/venv with the packages of requirements.txt.
