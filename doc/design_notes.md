@@ -207,5 +207,5 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **Injection in the charge window.** Windows that started after p1d fell picked up about 2 fC of input-switch injection, which bottom-plate sampling cancels in the circuit. dac1_route starts its windows when p1 falls.
 - **Latch clock early at ss with low resistors and capacitors.** The latch clock comes from an RC delay of high-po resistor and PMOS gate, which the low resistor corner shortens. At ss, -40 C and 1.71 V with low resistors and capacitors, lclk_delay read 28.6 ns against its 30 ns floor (make crossings). The resistor is 92 um instead of 85 um, and phases_timing reads 30.6 ns there, 33.9 to 47.5 ns at the four corners and 42.7 ns at ff with high resistors and capacitors (signoff sim of phases_timing on benches/crossings.toml, 2026-12-22). A row of the configuration cannot move the resistor and capacitor corner on its own, so this case is kept in benches/crossings.toml.
 - **Supply coupled through the trim.** The trim array sat on the p side alone and returned its unselected plates to vdda, so in phase 2 topp carried up to 9 fF a unit to vdda and up to 12 fF to the substrate that topn lacked. A capacitance into a top plate passes only the change of the supply between the end of phase 1 and the end of phase 2, which is small in band. The unequal top plates were the real fault, because every common-mode movement of the top plates became a differential charge each cycle, and vcmi follows the supplies. supply_rejection read 32.8 to 50.8 dB at tt and about 35 dB at code 128 at every corner. Each side now carries the same trim array on the same code with half the former coupling capacitor, so a supply or the substrate reaches topp and topn alike, and the bench reads 76.8 dB or more at every corner and code (signoff sim of supply_rejection, 2026-12-22). This costs 18 MOSFETs a unit, 144 in the modulator.
-- **Supply rejection lost again at ss_hot.** With the repairs of ota1, ota2, the latch clock and integ1's top-plate switches merged, supply_rejection read 55.3 to 57.6 dB at ss_hot at every code, 63.7 to 68.6 dB at ss_cold, and 73.6 dB or better at tt and ff_cold (CI run of 2026-12-22 on commit a5b1785), where the trim repair alone had read 76.8 dB or more. A 50 mV step on vdda or vddd moves y1 by 0.6 to 0.9 mV a cycle at ss_hot at every code, so the path is not the trim. At ss_hot and code 0 the bench read 74.6 dB with ota1 as before its repair, 67.2 dB with ota2, integ2 and the flash as before theirs and 66.0 dB with integ1's switches and the phases as before, against 57.4 dB with all of them (scratch copies, signoff sim), so ota1's repair opens most of it. The row is listed until the path is found.
+- **Supply rejection lost again at ss_hot.** With the repairs of ota1, ota2, the latch clock and integ1's top-plate switches merged, supply_rejection read 55.3 to 57.6 dB at ss_hot at every code, 63.7 to 68.6 dB at ss_cold, and 73.6 dB or better at tt and ff_cold (CI run of 2026-12-22 on commit a5b1785), where the trim repair alone had read 76.8 dB or more. A 50 mV step on vdda or vddd moves y1 by 0.6 to 0.9 mV a cycle at ss_hot at every code, so the path is not the trim. At ss_hot and code 0 the bench read 74.6 dB with ota1 as before its repair, 67.2 dB with ota2, integ2 and the flash as before theirs and 66.0 dB with integ1's switches and the phases as before, against 57.4 dB with all of them (scratch copies, signoff sim), so ota1's repair opens most of it. With ota1's top sources, output devices and Miller capacitors back at their old sizes and cmref kept, it read 75.2 dB, and with cmref returned to ib and the new sizes kept, 57.7 dB, so the path comes with the resized top sources or output stage, not with cmref. The row is listed until the path is understood and closed.
 - **A loose tolerance read as supply coupling.** With reltol 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with no disturbance, which read as 65 dB where reltol 1e-4 reads 88 dB, so supply_rejection keeps 1e-4. Each disturbance ramps over one clock period, because a step at one instant would count twice a path that is sensitive in half of the cycle.
