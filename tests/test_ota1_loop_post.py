@@ -1,11 +1,10 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from postscript import run_post
+
 FREQ = np.logspace(1, 9, 161)
 
 
@@ -57,30 +56,23 @@ def write_records(folder, phase1_pole, phase2_pole, peak_gains, peak_y1=(0.98, -
     write_wrdata(os.path.join(folder, "ota1_peak.dat"), [10.0], peak)
 
 
-def run(folder):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ota1_loop_post.py")],
-                            capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result.returncode, {name: float(value) for name, value in figures.items()}
-
-
 def test_known_gains(tmp_path):
     # 2000 is 66.02 dB; the smaller of the two held gains is 1500, 63.52 dB
     write_records(tmp_path, 20e6, 60e6, (4000, 1500))
-    code, figures = run(tmp_path)
+    code, figures = run_post("ota1_loop_post.py", tmp_path)
     assert code == 0
     assert figures["gain_db"] == pytest.approx(66.02, abs=0.01)
     assert figures["gain_peak_db"] == pytest.approx(63.52, abs=0.01)
     write_records(tmp_path, 20e6, 60e6, (1500, 4000))
-    assert run(tmp_path)[1]["gain_peak_db"] == pytest.approx(63.52, abs=0.01)
+    assert run_post("ota1_loop_post.py", tmp_path)[1]["gain_peak_db"] == pytest.approx(63.52, abs=0.01)
 
 
 def test_lower_margin_of_either_phase(tmp_path):
     # the phase with the lower second pole sets pm_deg, whichever phase it is
     write_records(tmp_path, 20e6, 60e6, (4000, 3000))
-    first = run(tmp_path)[1]
+    first = run_post("ota1_loop_post.py", tmp_path)[1]
     write_records(tmp_path, 60e6, 20e6, (4000, 3000))
-    second = run(tmp_path)[1]
+    second = run_post("ota1_loop_post.py", tmp_path)[1]
     assert first["pm_deg"] == pytest.approx(first["pm_phi1_deg"])
     assert second["pm_deg"] == pytest.approx(second["pm_phi2_deg"])
     assert first["pm_deg"] == pytest.approx(second["pm_deg"], abs=0.01)
@@ -91,13 +83,13 @@ def test_lower_margin_of_either_phase(tmp_path):
 
 def test_peak_not_reached_fails(tmp_path):
     write_records(tmp_path, 20e6, 60e6, (4000, 3000), peak_y1=(0.98, 0.0))
-    assert run(tmp_path)[0] != 0
+    assert run_post("ota1_loop_post.py", tmp_path)[0] != 0
     write_records(tmp_path, 20e6, 60e6, (4000, -3000))
-    assert run(tmp_path)[0] != 0
+    assert run_post("ota1_loop_post.py", tmp_path)[0] != 0
 
 
 def test_missing_record_fails(tmp_path):
     write_records(tmp_path, 20e6, 60e6, (4000, 3000))
     os.remove(tmp_path / "ota1_peak.dat")
-    assert run(tmp_path)[0] != 0
-    assert run(tmp_path / "absent")[0] != 0
+    assert run_post("ota1_loop_post.py", tmp_path)[0] != 0
+    assert run_post("ota1_loop_post.py", tmp_path / "absent")[0] != 0

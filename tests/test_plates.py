@@ -1,11 +1,12 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
 from measure.plates import bit_levels, cycle_edges, level_check, wrong_decisions
+
+from postscript import run_post
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 100e-9
@@ -118,39 +119,32 @@ def write_bench_record(path, errors, flip=None):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run_post(folder):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "flash_plates.py")],
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    return result.returncode, figures
-
-
 def test_post_picks_the_worst_plate_error(tmp_path):
     errors = np.zeros(16)
     errors[1], errors[9] = 0.003, -0.005
     write_bench_record(tmp_path / "flash_plates", errors)
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("flash_plates.py", tmp_path)
     assert code == 0
-    assert float(figures["plate_err_mv"]) == pytest.approx(5.0, abs=0.01)
-    assert figures["wrong_decisions"] == "0"
+    assert figures["plate_err_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["wrong_decisions"] == 0
 
     # the same errors in the other order
     errors[1], errors[9] = -0.005, 0.003
     write_bench_record(tmp_path / "flash_plates", errors)
-    assert float(run_post(tmp_path)[1]["plate_err_mv"]) == pytest.approx(5.0, abs=0.01)
+    assert run_post("flash_plates.py", tmp_path)[1]["plate_err_mv"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_post_counts_a_flipped_decision(tmp_path):
     write_bench_record(tmp_path / "flash_plates", np.zeros(16), flip=(15, 6))
-    code, figures = run_post(tmp_path)
+    code, figures = run_post("flash_plates.py", tmp_path)
     assert code == 0
-    assert figures["wrong_decisions"] == "1"
+    assert figures["wrong_decisions"] == 1
 
 
 def test_post_fails_on_missing_or_garbled_record(tmp_path):
-    assert run_post(tmp_path)[0] != 0
+    assert run_post("flash_plates.py", tmp_path)[0] != 0
     write_bench_record(tmp_path / "flash_plates", np.zeros(16))
     text = (tmp_path / "flash_plates").read_text().splitlines()
     text[500] = text[500].replace("e", "x", 1)
     (tmp_path / "flash_plates").write_text("\n".join(text))
-    assert run_post(tmp_path)[0] != 0
+    assert run_post("flash_plates.py", tmp_path)[0] != 0
