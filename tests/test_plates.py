@@ -96,7 +96,7 @@ def test_bit_levels():
 def write_bench_record(path, errors, flip=None):
     """A flash_plates record: y2 held at each target, plates off by errors[level] at the latch clock."""
     sys.path.insert(0, os.path.join(ROOT, "benches"))
-    from flash_plates import FIRST_DECISION, PERIOD as CYCLE, TARGETS
+    from flash_plates_post import FIRST_DECISION, PERIOD as CYCLE, TARGETS
     cycles = FIRST_DECISION + len(TARGETS) + 1
     time = np.arange(cycles * 200) * CYCLE / 200
     cycle = (time // CYCLE).astype(int)
@@ -123,7 +123,7 @@ def test_post_picks_the_worst_plate_error(tmp_path):
     errors = np.zeros(16)
     errors[1], errors[9] = 0.003, -0.005
     write_bench_record(tmp_path / "flash_plates", errors)
-    code, figures = run_post("flash_plates.py", tmp_path)
+    code, figures = run_post("flash_plates_post.py", tmp_path)
     assert code == 0
     assert figures["plate_err_mv"] == pytest.approx(5.0, abs=0.01)
     assert figures["wrong_decisions"] == 0
@@ -131,20 +131,20 @@ def test_post_picks_the_worst_plate_error(tmp_path):
     # the same errors in the other order
     errors[1], errors[9] = -0.005, 0.003
     write_bench_record(tmp_path / "flash_plates", errors)
-    assert run_post("flash_plates.py", tmp_path)[1]["plate_err_mv"] == pytest.approx(5.0, abs=0.01)
+    assert run_post("flash_plates_post.py", tmp_path)[1]["plate_err_mv"] == pytest.approx(5.0, abs=0.01)
 
 
 def test_post_counts_a_flipped_decision(tmp_path):
     write_bench_record(tmp_path / "flash_plates", np.zeros(16), flip=(15, 6))
-    code, figures = run_post("flash_plates.py", tmp_path)
+    code, figures = run_post("flash_plates_post.py", tmp_path)
     assert code == 0
     assert figures["wrong_decisions"] == 1
 
 
 def test_post_fails_on_missing_or_garbled_record(tmp_path):
-    assert run_post("flash_plates.py", tmp_path)[0] != 0
+    assert run_post("flash_plates_post.py", tmp_path)[0] != 0
     write_bench_record(tmp_path / "flash_plates", np.zeros(16))
     text = (tmp_path / "flash_plates").read_text().splitlines()
     text[500] = text[500].replace("e", "x", 1)
     (tmp_path / "flash_plates").write_text("\n".join(text))
-    assert run_post("flash_plates.py", tmp_path)[0] != 0
+    assert run_post("flash_plates_post.py", tmp_path)[0] != 0

@@ -99,7 +99,7 @@ def test_bad_input_fails(call):
 
 
 def load_post():
-    spec = importlib.util.spec_from_file_location("supply_rejection_post", ROOT / "benches" / "supply_rejection.py")
+    spec = importlib.util.spec_from_file_location("supply_rejection_post", ROOT / "benches" / "supply_rejection_post.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -85,7 +85,7 @@ Both make targets first make a Python environment in build/venv with the package
 | cells | One SPICE subcircuit a block: bias, ota1, integ1, ota2, integ2, comparator, flash, dac_unit, dac_control (sampling enable and trim clear shared by the units), butterfly, dac1, phases and the top level baftrim |
 | rtl | The randomizer in SystemVerilog and its d_cosim wrapper |
 | model | The ideal loop in Python, with the randomizer and butterfly bit for bit as in the circuit |
-| benches | ngspice decks, one a bench, and the scripts that turn their output into figures |
+| benches | ngspice decks, one a bench, each with its post script BENCH_post.py that turns its output into figures (mod_post.py serves mod_dc and mod_sine; power.py is a command bench) |
 | measure | Measurement code (loop gain, settling, noise, sine fit, mean code, power, flash decisions), tested in tests/ |
 | signoff | The configuration, the locked limits and the pending list |
 | doc | Design review table, design notes and the crossing table |
