@@ -23,9 +23,10 @@ vrefns refns 0 {vdd/2-4/7}
 rrefn refns refn 50
 crefn refn 0 100p
 
-* bias block for ota2 and vcmi, ib1 left open because ota1 is not in this bench
+* bias block, with ota1's bias diode on ib1
 xbias vdda 0 ib1 ib2 vcmib bias
 vshift vcmi vcmib {vcmi_shift}
+xd1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .nodeset v(xbias.n1)=0.63 v(xbias.n2)={vdd-1.3}
 
 * two phases with 0.5 ns edges, as on the modulator board

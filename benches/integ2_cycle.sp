@@ -20,10 +20,12 @@ crefp refp 0 100p
 vrefns refns 0 {vdd/2-4/7}
 rrefn refns refn 50
 crefn refn 0 100p
-vcmis vcmis 0 {0.3 + vcmi_shift}
-rcmi vcmis vcmi 50
-ccmi vcmi 0 100p
-iib ib 0 10u
+
+* bias block, with ota1's bias diode on ib1
+xbias vdda 0 ib1 ib vcmib bias
+vshift vcmi vcmib {vcmi_shift}
+xd1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.nodeset v(xbias.n1)=0.63 v(xbias.n2)={vdd-1.3}
 
 * y1 = -0.2 V from ota1
 vy1p y1ps 0 {vdd/2-0.1}

@@ -21,10 +21,13 @@ crefp refp 0 100p
 vrefns vrefns 0 {vdd/2-4/7}
 rrefn vrefns refn 50
 crefn refn 0 100p
-vcmis vcmis 0 {0.3 + vcmi_shift}
-rcmi vcmis vcmi 50
-ccmi vcmi 0 100p
-iib ib 0 10u
+
+* bias block, with ota1's bias diode on ib1
+xbias vdda 0 ib1 ibs vcmib bias
+vib ib ibs 0
+vshift vcmi vcmib {vcmi_shift}
+xd1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.nodeset v(xbias.n1)=0.63 v(xbias.n2)={vdd-1.3}
 
 * y1 from ota1, held at zero
 vy1p y1ps 0 {vdd/2}
@@ -76,9 +79,10 @@ izn 0 y2n dc 0 ac 0
 xflash vdda 0 y2p y2n refp refn vcm p1 p1b p1d p1db p2 p2b p2d p2db lclk q6 q5 q4 q3 q2 q1 q0 flash
 
 * dc paths for nodes that only capacitors hold
-* The inductors are open above 1 kHz. The cmfb node gets the voltage that its switched capacitors settle to.
-vsvp svp 0 dc {0.3 + vcmi_shift} ac 0
-vsvn svn 0 dc {0.3 + vcmi_shift} ac 0
+* The inductors are open above 1 kHz. The summing nodes sit at vcmi, and the cmfb node gets the voltage
+* that its switched capacitors settle to.
+vsvp svp vcmi dc 0 ac 0
+vsvn svn vcmi dc 0 ac 0
 lsump sump svp 1e9
 lsumn sumn svn 1e9
 ectl ctl 0 vol='v(vbnr)+(v(outp)+v(outn))/2-v(vcm)'
@@ -114,13 +118,13 @@ foreach phase 1 2
   end
   reset
   op
-  let margin = 1000*(abs(@m.xcore.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
-  if $phase = 1
-    set margin1 = $&margin
-  else
-    set margin2 = $&margin
-  end
-  echo "phase $phase: tail margin $&margin mV, output cm" $&v(outp)
+
+  * tail headroom, judged by the post script
+  let vds = abs(@m.xcore.xmtail.msky130_fd_pr__pfet_01v8[vds])
+  let vdsat = abs(@m.xcore.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+  let ib = i(vib)
+  wrdata tail$phase vds vdsat ib
+  echo "phase $phase: ib $&ib A, vcmi" $&v(vcmi) "V, output cm" $&v(outp) "V"
 
   * open-loop gain, summing nodes driven through the dc paths
   alter vsvp acmag=0.5
@@ -171,11 +175,5 @@ foreach phase 1 2
   wrdata cmcurr$phase iota inet
   alter izc acmag=0
 end
-
-let worst = $margin1
-if $margin2 < $margin1
-  let worst = $margin2
-end
-echo "tail_margin_mv = $&worst"
 .endc
 .end

@@ -38,12 +38,21 @@ def main():
         _, data = read_wrdata(folder / f"gain{phase}")
         gains.append(20 * np.log10(abs(data["vout"][0]) / abs(data["vin"][0])))
 
+    # tail headroom at each phase's operating point
+    margins = []
+    for phase in (1, 2):
+        _, data = read_wrdata(folder / f"tail{phase}")
+        margins.append(1e3 * (data["vds"][0] - data["vdsat"][0]))
+        print(f"phase {phase}: tail vds {data['vds'][0]:.3f} V, vdsat {data['vdsat'][0]:.3f} V, "
+              f"ib {1e6 * data['ib'][0]:.2f} uA", flush=True)
+
     print(f"pm_phi1_deg = {figures['dm', 1]['pm_deg']:.2f}")
     print(f"pm_phi2_deg = {figures['dm', 2]['pm_deg']:.2f}")
     print(f"pm_deg = {min(figures['dm', 1]['pm_deg'], figures['dm', 2]['pm_deg']):.2f}")
     print(f"cm_pm_deg = {min(figures['cm', 1]['pm_deg'], figures['cm', 2]['pm_deg']):.2f}")
     print(f"ugf_mhz = {figures['dm', 2]['ugf_hz'] / 1e6:.2f}")
     print(f"gain_db = {min(gains):.2f}")
+    print(f"tail_margin_mv = {min(margins):.2f}")
 
 
 if __name__ == "__main__":
