@@ -37,7 +37,7 @@ def main():
     errors = step_errors(ends, y1, vref, codes)
     drift = np.abs(ends[1:] - before[1:])
     for cycle, (code, end, error, moved) in enumerate(zip(codes, ends[1:], errors, drift), start=RESET_CYCLES):
-        print(f"cycle {cycle}: k = {int(code)}, y2 = {end * 1e3:.1f} mV, "
+        print(f"cycle {cycle}: k {int(code)}, y2 {end * 1e3:.1f} mV, "
               f"step error {error * 1e3:.2f} mV, last 20 ns {moved * 1e3:.3f} mV", flush=True)
     print(f"y2_step_err_mv = {worst(errors) * 1e3:.3f}")
     print(f"y2_settle_mv = {worst(drift) * 1e3:.3f}")
