@@ -9,7 +9,7 @@ from measure.spicedata import read_wrdata  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ["SIGNOFF_DIR"]
     print(f"phases_timing: reading {folder}/phases.txt")
     time, vectors = read_wrdata(os.path.join(folder, "phases.txt"))
     waves = {name[2:-1]: values for name, values in vectors.items() if name.startswith("v(")}
