@@ -15,7 +15,7 @@ PERIOD = 390.625e-9
 DECISION = 42e-9
 READ = 150e-9
 # each deck's staircase: levels a threshold and the step of y2 between them, centred on every ideal threshold
-STAIRCASES = {"flash_thresholds": (17, 4e-3)}
+STAIRCASES = {"flash_thresholds": (17, 4e-3), "flash_mismatch": (13, 8e-3)}
 
 
 def targets(steps, step):

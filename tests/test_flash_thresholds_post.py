@@ -69,6 +69,28 @@ def test_threshold_past_the_window_reads_large(tmp_path):
     assert figures["t2_err_mv"] == pytest.approx(1000 / 14, abs=0.01)
     assert figures["thresh_err_mv"] == pytest.approx(1000 / 14, abs=0.01)
 
+def test_mismatch_staircase(tmp_path):
+    print("the mismatch deck's 8 mV steps over 48 mV either side")
+    shifts = np.array([0.0, 0.021, 0.0, -0.043, 0.0, 0.0, 0.001])
+    write_record(tmp_path, "flash_mismatch", shifts)
+    code, figures = run_post("flash_mismatch_post.py", tmp_path)
+    assert code == 0
+    assert figures["t1_err_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["t3_err_mv"] == pytest.approx(-44.0, abs=0.01)
+    assert figures["t6_err_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["thresh_err_mv"] == pytest.approx(44.0, abs=0.01)
+
+
+def test_mismatch_threshold_past_the_window(tmp_path):
+    print("a threshold 60 mV off lands in the gap to the next window")
+    shifts = np.zeros(7)
+    shifts[2] = 0.060
+    write_record(tmp_path, "flash_mismatch", shifts)
+    code, figures = run_post("flash_mismatch_post.py", tmp_path)
+    assert code == 0
+    assert figures["t2_err_mv"] == pytest.approx(1000 / 14, abs=0.01)
+    assert figures["thresh_err_mv"] > 48
+
 
 def test_inverted_comparator_fails(tmp_path):
     print("t2 inverted")
@@ -81,6 +103,12 @@ def test_stuck_comparator_fails(tmp_path):
     write_record(tmp_path, "flash_thresholds", np.zeros(7), stuck=4)
     assert run_post("flash_thresholds_post.py", tmp_path)[0] != 0
 
+
+def test_wrong_staircase_fails(tmp_path):
+    print("a record of the other deck")
+    write_record(tmp_path, "flash_thresholds", np.zeros(7))
+    os.rename(tmp_path / "flash_thresholds", tmp_path / "flash_mismatch")
+    assert run_post("flash_mismatch_post.py", tmp_path)[0] != 0
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
