@@ -15,7 +15,7 @@ xbias vdda 0 ib1m ib2 vcmi bias
 vm1 ib1 ib1m 0
 
 * the op-amps as loads, inputs at vcmi, both phases low
-xota1 vdda 0 vcmi vcmi o1p o1n vcm ib1 0 vdda 0 vdda ota1
+xota1 vdda 0 vcmi vcmi o1p o1n o1p o1n vcm ib1 cmfb1 cmref1 0 vdda 0 vdda ota1
 xota2 vdda 0 vcmi vcmi o2p o2n vcm ib2 0 vdda 0 vdda ota2
 
 * operating-state guess for the reference run

@@ -1,5 +1,6 @@
 * ota1 noise in its integrating-phase network
 .include cells/dac1.spice
+.include cells/integ1.spice
 .include cells/integ2.spice
 
 .param ph1=0 ph2=1
@@ -52,38 +53,26 @@ vlo los 0 0
 rlo los lo 100
 
 * dac1 on the top plates
-xdac vdda 0 vddd 0 inp inn refp refn vcm vcmi topp topn lo p1 p1b p1d p1db p2 p2b p2d p2db
+xdac vdda 0 vddd 0 inp inn refp refn vcm vcmi platep platen lo p1 p1b p1d p1db p2 p2b p2d p2db
 + lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo
 + hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
 + hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo
 + dac1
-cw_topp topp 0 60f
-cw_topn topn 0 60f
+cw_topp platep 0 60f
+cw_topn platen 0 60f
 
-* ota1 in a copy of integ1's network, which must follow cells/integ1.spice
+* ota1 in integ1's network
 * vser in series with ota1's inp is the input that noise is referred to
 vser sp ap dc 0 ac 1
-* Cs1 is measured from the current that its top plates return to vcmi in phase 1
-vcsp vcmip vcmi 0
-vcsn vcmin vcmi 0
 vsern sn an dc 0
-xdut vdda 0 ap an y1p y1n vcm ib p1 p1b p2 p2b ota1
-xcip sn y1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xcin sp y1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xt1p topp p1 vcmip 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1n topn p1 vcmin 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2p topp p2 sn 0 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xt2n topn p2 sp 0 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xrsp sn lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsn sp lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrss sn lo sp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsy y1p lo y1n 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrsyp y1p hi y1n vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-cw_sn sn 0 30f
-cw_sp sp 0 30f
-cw_y1p y1p 0 70f
-cw_y1n y1n 0 70f
+* Cs1 is measured from the current into its top plates in phase 1
+vcsp platep topp 0
+vcsn platen topn 0
+xnet vdda 0 topp topn y1p y1n sp sn vcmi p1 p2 lo integ1_network
+xdut vdda 0 ap an y1p y1n y1p y1n vcm ib cmfb cmref p1 p1b p2 p2b ota1
+cw_y1p y1p 0 40f
+cw_y1n y1n 0 40f
 
 * integ2's input network as the load, its summing nodes held at vcmi
 xnext vdda 0 y1p y1n vcm vcm nsp nsn refp refn vcm vcmi lo lo lo hi hi hi hi
@@ -95,9 +84,9 @@ vnsn nsn vcmi 0
 * The inductors are open at every analysed frequency. cmfb gets the level its switched capacitors settle to.
 lsp sp vcmi 1e12
 lsn sn vcmi 1e12
-ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(xdut.cmref) - v(vcm)'
+ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(cmref) - v(vcm)'
 rcm1 cmset cmser 1e9
-lcm1 cmser xdut.cmfb 1e12
+lcm1 cmser cmfb 1e12
 
 .control
 set num_threads=1

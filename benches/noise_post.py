@@ -35,10 +35,11 @@ def main():
     wideband = band_rms(top["frequency"], instance_density(top, "xdut")) / np.sqrt(OSR)
 
     # the poly resistors must make noise, or the figures above are low
-    resistor = top.get("onoise_r.xdut.xrza.rbody")
-    if resistor is None or not np.any(resistor > 0):
-        raise ValueError("the Miller resistor shows no noise in .noise")
-    resistor_share = band_rms(top["frequency"], resistor) / np.sqrt(OSR)
+    resistors = [values for name, values in top.items()
+                 if name.startswith("onoise_r.xdut.") and name.endswith(".rbody")]
+    if not resistors or not np.any(np.sum(resistors, axis=0) > 0):
+        raise ValueError("ota1's poly resistors show no noise in .noise")
+    resistor_share = band_rms(top["frequency"], np.sum(resistors, axis=0)) / np.sqrt(OSR)
 
     # kT/C of both phases from Cs1 as measured
     _, cs = read_wrdata(os.path.join(folder, "noise_cs.dat"))
@@ -50,7 +51,7 @@ def main():
     print(f"inband_uvrms = {inband * 1e6:.3f}")
     print(f"wideband_uvrms = {wideband * 1e6:.3f}")
     print(f"cs1_pf = {cs1 * 1e12:.4f}")
-    print(f"rz_wideband_uvrms = {resistor_share * 1e6:.3f}")
+    print(f"resistor_wideband_uvrms = {resistor_share * 1e6:.3f}")
 
 
 if __name__ == "__main__":

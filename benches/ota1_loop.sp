@@ -1,12 +1,14 @@
 * ota1 loop gain in both phases
 .include cells/dac1.spice
+.include cells/integ1.spice
 .include cells/integ2.spice
+.include tests/cases/y1_peak.inc
 
 .param ph1=0 ph2=1
 .param vdm=0 idm=0 vcm_inj=0 icm_inj=0
 
-* y1 at the peak of a 0.85 V input, held by the dc servo below in the peak runs
-.param ypeak=0.98 hold=0 ysign=1
+* y1 at the ideal loop's peak at -1 dBFS (ypeak from the include), held by the dc servo below in the peak runs
+.param hold=0 ysign=1
 .csparam ypeak_v={ypeak}
 
 * vcmi_shift moves the input common mode in the crossing runs (benches/crossings.toml)
@@ -70,25 +72,13 @@ xdac vdda 0 vddd 0 inp inn refp refn vcm vcmi topp topn lo p1 p1b p1d p1db p2 p2
 cw_topp topp 0 60f
 cw_topn topn 0 60f
 
-* ota1 in a copy of integ1's network, which must follow cells/integ1.spice
+* ota1 in integ1's network
 * vidd measures ota1's own supply current
 vidd vdda vddota 0
-xdut vddota 0 sp sn outp outn vcm ib p1 p1b p2 p2b ota1
-xcip sn y1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xcin sp y1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xt1p topp p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1n topn p1 vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2p topp p2 sn 0 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xt2n topn p2 sp 0 sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xrsp sn lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsn sp lo vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrss sn lo sp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsy y1p lo y1n 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrsyp y1p hi y1n vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-cw_sn sn 0 30f
-cw_sp sp 0 30f
-cw_y1p y1p 0 70f
-cw_y1n y1n 0 70f
+xnet vdda 0 topp topn y1p y1n sp sn vcmi p1 p2 lo integ1_network
+xdut vddota 0 sp sn outp outn y1p y1n vcm ib cmfb cmref p1 p1b p2 p2b ota1
+cw_y1p y1p 0 40f
+cw_y1n y1n 0 40f
 
 * integ2's input network as the load, its summing nodes held at vcmi
 xnext vdda 0 y1p y1n vcm vcm nsp nsn refp refn vcm vcmi lo lo lo hi hi hi hi
@@ -98,26 +88,19 @@ vnsn nsn vcmi 0
 
 * loop break at the outputs
 * Tian's method, with a series voltage and a shunt current injection at the same node in two runs.
+* ota1's CMFB senses on the network side, so the common-mode loop crosses the break too.
 vtp y1p outp dc 0 ac {vdm+vcm_inj}
 vtn y1n outn dc 0 ac {-vdm+vcm_inj}
 itp 0 y1p dc 0 ac {idm+icm_inj}
 itn 0 y1n dc 0 ac {-idm+icm_inj}
 
-* common-mode sense copies on the network side of the break
-* In the common-mode runs ota1's own sense and refresh capacitors are set to zero with alter
-* and these copies take their place, so the CMFB loop also crosses the break.
-xksa y1p xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xksb y1n xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xkra y1p xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xkrb y1n xdut.cmfb sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-
 * dc paths for nodes that only capacitors hold
 * The inductors are open at every analysed frequency. cmfb gets the level its switched capacitors settle to.
 lsp sp dsp 1e12
 lsn sn dsn 1e12
-ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(xdut.cmref) - v(vcm)'
+ecm cmset 0 vol='(v(y1p)+v(y1n))/2 + v(cmref) - v(vcm)'
 rcm1 cmset cmser 1e9
-lcm1 cmser xdut.cmfb 1e12
+lcm1 cmser cmfb 1e12
 
 * dc servo of y1
 * With hold = 0 the summing nodes sit at vcmi. With hold = 1 they take vcmi less the error of y1
@@ -125,96 +108,85 @@ lcm1 cmser xdut.cmfb 1e12
 edsp dsp vcmi vol='-hold*(v(y1p) - v(y1n) - ysign*ypeak)/2'
 edsn dsn vcmi vol='hold*(v(y1p) - v(y1n) - ysign*ypeak)/2'
 
+* replicas of the first stage for its headroom
+* Each copies one device of ota1 with its terminals driven from ota1's labelled nodes, so its
+* saturation voltage is the real device's at the same bias.
+erib rib 0 ib 0 1
+ertail rtail 0 xdut.tail 0 1
+erfa rfa 0 xdut.fa 0 1
+erfb rfb 0 xdut.fb 0 1
+ersp rsp 0 sp 0 1
+ersn rsn 0 sn 0 1
+ervbn rvbn 0 xdut.vbn 0 1
+ervmd rvmd 0 xdut.vmd 0 1
+xrtail rtail rib vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xrpa rfa rsp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
+xrpb rfb rsn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
+xrsa rfa rvbn rsas 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xrsas rsas rvbn 0 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xrsb rfb rvbn rsbs 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xrsbs rsbs rvbn 0 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
+xrca rfa rvmd 0 0 sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+xrcb rfb rvmd 0 0 sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Every op here needs gmin stepping, so the first plain Newton attempt is skipped.
 option noopiter
-save v(y1p) v(y1n) v(outp) v(outn) v(sp) v(sn) i(vtp) i(vtn) i(vidd) v(xdut.tail) v(vdda) v(vcm) @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat]
 
-* phase 2, differential
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
+* phase 2, operating point and first-stage headroom
 op
-let tail_margin = 1000*(v(vdda) - v(xdut.tail) - @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat])
-echo "tail_margin_mv = $&tail_margin"
+let tail = 1000*(v(vdda) - v(xdut.tail) - @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat])
+let pair_a = 1000*(v(xdut.tail) - v(xdut.fa) - @m.xrpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_b = 1000*(v(xdut.tail) - v(xdut.fb) - @m.xrpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sink_a = 1000*(v(xdut.fa) - v(rsas) - @m.xrsa.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_b = 1000*(v(xdut.fb) - v(rsbs) - @m.xrsb.msky130_fd_pr__nfet_01v8[vdsat])
+let cmsink_a = 1000*(v(xdut.fa) - @m.xrca.msky130_fd_pr__nfet_01v8[vdsat])
+let cmsink_b = 1000*(v(xdut.fb) - @m.xrcb.msky130_fd_pr__nfet_01v8[vdsat])
+wrdata ota1_margins.dat tail pair_a pair_b sink_a sink_b cmsink_a cmsink_b
 let outcm_err = 1000*((v(outp) + v(outn))/2 - v(vcm))
 echo "outcm_err_mv = $&outcm_err"
 let ota1_idd = 1e6*i(vidd)
 echo "ota1_idd_ua = $&ota1_idd"
+
+* phase 2, differential and common mode
+save v(y1p) v(y1n) v(outp) v(outn) v(sp) v(sn) i(vtp) i(vtn)
 alterparam vdm=1
 reset
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
 ac dec 20 10 1g
 alterparam vdm=0
 alterparam idm=1
 reset
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
 ac dec 20 10 1g
-
-* phase 2, common mode
 alterparam idm=0
 alterparam vcm_inj=1
 reset
-alter c.xdut.xcsa.c1 c=1e-21
-alter c.xdut.xcsb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
 ac dec 20 10 1g
 alterparam vcm_inj=0
 alterparam icm_inj=1
 reset
-alter c.xdut.xcsa.c1 c=1e-21
-alter c.xdut.xcsb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
 ac dec 20 10 1g
 
-* phase 1, differential
+* phase 1, refresh capacitors across the sense capacitors
 alterparam icm_inj=0
 alterparam ph1=1
 alterparam ph2=0
 alterparam vdm=1
 reset
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
 ac dec 20 10 1g
 alterparam vdm=0
 alterparam idm=1
 reset
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
 ac dec 20 10 1g
-
-* phase 1, common mode, refresh capacitors across the sense capacitors
 alterparam idm=0
 alterparam vcm_inj=1
 reset
-alter c.xdut.xcsa.c1 c=1e-21
-alter c.xdut.xcsb.c1 c=1e-21
-alter c.xdut.xcra.c1 c=1e-21
-alter c.xdut.xcrb.c1 c=1e-21
 ac dec 20 10 1g
 alterparam vcm_inj=0
 alterparam icm_inj=1
 reset
-alter c.xdut.xcsa.c1 c=1e-21
-alter c.xdut.xcsb.c1 c=1e-21
-alter c.xdut.xcra.c1 c=1e-21
-alter c.xdut.xcrb.c1 c=1e-21
 ac dec 20 10 1g
 
 * injection data for the post script
@@ -235,11 +207,9 @@ let cm1_i = (ac8.i(vtp)+ac8.i(vtn))/2
 wrdata ota1_loop.dat dm2_amp dm2_net dm2_i gain2 cm2_amp cm2_net cm2_i dm1_amp dm1_net dm1_i gain1 cm1_amp cm1_net cm1_i
 
 * both phases with y1 held at the peak, differential gain at 10 Hz
-* Phase 2 runs at +ypeak and phase 1 at -ypeak, so each phase and each sign is seen once at the
-* cost of two analyses. y1 is read from the output sinks' drains, whose operating point keepopinfo
-* keeps through the ac run, because an op of its own would cost as much again. Each state is kept
-* in variables, because its plot is gone after the next reset.
-option keepopinfo
+* Phase 2 runs at +ypeak and phase 1 at -ypeak, so each phase and each sign is seen once.
+* Each state's y1 comes from an op of its own and is kept in variables, because its plot
+* is gone after the next reset.
 alterparam icm_inj=0
 alterparam vdm=1
 alterparam hold=1
@@ -247,32 +217,26 @@ alterparam ph1=0
 alterparam ph2=1
 alterparam ysign=1
 reset
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
+op
+let peak_y1 = v(y1p) - v(y1n)
+set y1_2p = $&peak_y1
 ac lin 1 10 10
-let peak_y1 = @m.xdut.xsoa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsob.msky130_fd_pr__nfet_01v8[vds]
 let peak_gain = (v(outp)-v(outn))/(v(sp)-v(sn))
 let peak_re = real(peak_gain)
 let peak_im = imag(peak_gain)
-set y1_2p = $&peak_y1
 set re_2p = $&peak_re
 set im_2p = $&peak_im
 alterparam ph1=1
 alterparam ph2=0
 alterparam ysign=-1
 reset
-alter c.xksa.c1 c=1e-21
-alter c.xksb.c1 c=1e-21
-alter c.xkra.c1 c=1e-21
-alter c.xkrb.c1 c=1e-21
+op
+let peak_y1 = v(y1p) - v(y1n)
+set y1_1n = $&peak_y1
 ac lin 1 10 10
-let peak_y1 = @m.xdut.xsoa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsob.msky130_fd_pr__nfet_01v8[vds]
 let peak_gain = (v(outp)-v(outn))/(v(sp)-v(sn))
 let peak_re = real(peak_gain)
 let peak_im = imag(peak_gain)
-set y1_1n = $&peak_y1
 set re_1n = $&peak_re
 set im_1n = $&peak_im
 

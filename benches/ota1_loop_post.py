@@ -17,8 +17,26 @@ def loop(vectors, name):
     return double_injection(vectors[f"{name}_amp"], vectors[f"{name}_net"], current, 1 - current)
 
 
+def margins(path):
+    """Tail, input pair and sink margins above saturation in mV, the worst of each kind."""
+    print(f"reading {path}")
+    _, values = read_wrdata(path)
+    groups = {"tail": ["tail"], "pair": ["pair_a", "pair_b"], "sink": ["sink_a", "sink_b"],
+              "cmsink": ["cmsink_a", "cmsink_b"]}
+    worst = {}
+    for group, names in groups.items():
+        levels = []
+        for name in names:
+            if name not in values or values[name].size != 1 or not np.isfinite(values[name][0]):
+                raise ValueError(f"{path}: no single finite value of {name}")
+            levels.append(float(values[name][0]))
+        worst[group] = min(levels)
+    return worst
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    headroom = margins(os.path.join(folder, "ota1_margins.dat"))
     path = os.path.join(folder, "ota1_loop.dat")
     print(f"reading {path}")
     freq, vectors = read_wrdata(path)
@@ -45,6 +63,11 @@ def main():
         states[f"phase {name[0]}"] = (sign, peak[f"y1_{name}"][0], complex(peak[f"re_{name}"][0], peak[f"im_{name}"][0]))
     gain_peak_db = held_gain_db(peak["peak_target"][0], states)
 
+    print(f"tail_margin_mv = {headroom['tail']:.2f}")
+    print(f"pair_margin_mv = {headroom['pair']:.2f}")
+    print(f"sink_margin_mv = {min(headroom['sink'], headroom['cmsink']):.2f}")
+    print(f"fold_sink_margin_mv = {headroom['sink']:.2f}")
+    print(f"cm_sink_margin_mv = {headroom['cmsink']:.2f}")
     print(f"gain_db = {gain_db:.2f}")
     print(f"gain_peak_db = {gain_peak_db:.2f}")
     print(f"pm_deg = {min(figures['dm1']['pm_deg'], figures['dm2']['pm_deg']):.2f}")

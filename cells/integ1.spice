@@ -1,9 +1,7 @@
 * integ1 first integrator
 
-.subckt integ1 vdda vssa topp topn y1p y1n vcm vcmi ib p1 p1b p2 p2b rst
-
-* op-amp, topp's summing node is its inn
-xota vdda vssa sp sn y1p y1n vcm ib p1 p1b p2 p2b ota1
+* everything around ota1
+.subckt integ1_network vdda vssa topp topn y1p y1n sp sn vcmi p1 p2 rst
 
 * integrating capacitors
 * 44.57 um square, 4 pF
@@ -44,4 +42,11 @@ cw_y1p y1p vssa 30f
 cw_y1n y1n vssa 30f
 cw_rstb rstb vssa 2f
 
+.ends integ1_network
+
+.subckt integ1 vdda vssa topp topn y1p y1n vcm vcmi ib p1 p1b p2 p2b rst
+xnet vdda vssa topp topn y1p y1n sp sn vcmi p1 p2 rst integ1_network
+
+* op-amp, topp's summing node is its inn, its CMFB senses at the output node
+xota vdda vssa sp sn y1p y1n y1p y1n vcm ib cmfb cmref p1 p1b p2 p2b ota1
 .ends integ1

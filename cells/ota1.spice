@@ -1,6 +1,11 @@
 * ota1 two-stage op-amp
 
-.subckt ota1 vdda vssa inp inn outp outn vcm ib p1 p1b p2 p2b
+.subckt ota1 vdda vssa inp inn outp outn sensep sensen vcm ib cmfb cmref p1 p1b p2 p2b
+
+* The CMFB senses at sensep and sensen, which the integrator ties to outp and outn at its output
+* node, so that a loop bench can break the differential and common-mode loops at one place.
+* cmfb and cmref are pins only for the loop bench's dc servo. tail, fa, fb, vbn and vmd are
+* labelled in the layout, so that a bench can read the first stage's headroom.
 
 * bias diode on the ib pin
 * 6/2, 10 uA, every PMOS mirror below copies its density
@@ -100,18 +105,18 @@ xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 
 * switched-capacitor common-mode feedback
 * 8.5 um square, 150 fF sense, top plates on the floating control node
-xcsa cmfb outp sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcsb cmfb outn sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcsa cmfb sensep sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcsb cmfb sensen sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * 12.1 um square, 300 fF refresh, twice the sense so the loop settles in a few cycles
 xcra rac rao sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcrb rbc rbo sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * refresh caps across the sense caps in phase 1
 * minimum lvt pairs, a few kohm at mid-rail at ss_cold
-xs1a rao p1 outp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1ap rao p1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1b rbo p1 outn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1bp rbo p1b outn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1a rao p1 sensep vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1ap rao p1b sensep vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1b rbo p1 sensen vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bp rbo p1b sensen vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2a rac p1 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2ap rac p1b cmfb vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2b rbc p1 cmfb vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
