@@ -122,12 +122,12 @@ ervmd rvmd 0 xdut.vmd 0 1
 xrtail rtail rib vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xrpa rfa rsp rtail rtail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
 xrpb rfb rsn rtail rtail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
-xrsa rfa rvbn rsas 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xrsas rsas rvbn 0 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xrsb rfb rvbn rsbs 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xrsbs rsbs rvbn 0 0 sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xrca rfa rvmd 0 0 sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
-xrcb rfb rvmd 0 0 sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+xrsa rfa rvbn rsas 0 sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrsas rsas rvbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrsb rfb rvbn rsbs 0 sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrsbs rsbs rvbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xrca rfa rvmd 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=5.66 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xrcb rfb rvmd 0 0 sky130_fd_pr__nfet_01v8 w=6.4 l=5.66 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 .control
 set num_threads=1

@@ -14,9 +14,9 @@ xpb ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.5
 * sink bias
 * 6/2, one 10 uA copy of the ib diode
 xpn1 vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* two 5.34/8 in series, the folding sinks at 10 uA
-xnb1 vbn vbn nb1 vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
-xnb1s nb1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
+* two 7.95/8 in series, the folding sinks at 10 uA
+xnb1 vbn vbn nb1 vssa sky130_fd_pr__nfet_01v8 w=7.95 l=8 nf=1 ad=2.3055 as=2.3055 pd=16.48 ps=16.48
+xnb1s nb1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.95 l=8 nf=1 ad=2.3055 as=2.3055 pd=16.48 ps=16.48
 
 * output sink bias
 * 6/2, 10 uA
@@ -36,13 +36,15 @@ xpr cmref cmref vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 p
 xpn3 vbnc ib vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 2.86/0.5, the cascodes at 10 uA
 xncr vbnc vbnc ncr vssa sky130_fd_pr__nfet_01v8 w=2.86 l=0.5 nf=1 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
-* 0.5/90, about 59 kohm, holds the folding nodes near 0.6 V
-xrnc ncr vssa vssa sky130_fd_pr__res_high_po w=0.5 l=90
+* 0.5/76, about 50 kohm, sets the folding nodes
+* 90 um left the input pair 22 mV above saturation fast and hot at 1.71 V with vcmi 50 mV low.
+* 76 um lowers the folding nodes there by 55 mV, to 0.58 V.
+xrnc ncr vssa vssa sky130_fd_pr__res_high_po w=0.5 l=76
 
 * top source bias
-* two 5.34/8 in series, 10 uA from the sink bias
-xnp3 vbp3 vbn np3 vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
-xnp3s np3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=5.34 l=8 nf=1 ad=1.5486 as=1.5486 pd=11.26 ps=11.26
+* two 7.95/8 in series, 10 uA from the sink bias
+xnp3 vbp3 vbn np3 vssa sky130_fd_pr__nfet_01v8 w=7.95 l=8 nf=1 ad=2.3055 as=2.3055 pd=16.48 ps=16.48
+xnp3s np3 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=7.95 l=8 nf=1 ad=2.3055 as=2.3055 pd=16.48 ps=16.48
 * 36/8 lvt diode, 1/3.5 of the top sources
 xpb3 vbp3 vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=36 l=8 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
@@ -57,14 +59,17 @@ xinp fa inp tail tail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.1
 xinn fb inn tail tail sky130_fd_pr__pfet_01v8_lvt w=73 l=5 nf=1 ad=21.17 as=21.17 pd=146.58 ps=146.58
 
 * folding sinks
-* two 35.4/8 in series (L = 16), 67 uA, large area for low flicker noise
-xsa fa vbn sa vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xsas sa vbn vssa vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xsb fb vbn sb vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-xsbs sb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=35.4 l=8 nf=1 ad=10.266 as=10.266 pd=71.38 ps=71.38
-* 4.53/8, 17 uA under common-mode control
-xsca fa vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
-xscb fb vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+* two 60/8 in series (L = 16), 75.5 uA, large area for low flicker noise
+* 35.4/8 kept only 45 mV above saturation fast and hot once the folding nodes were lowered.
+xsa fa vbn sa vssa sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsas sa vbn vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsb fb vbn sb vssa sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsbs sb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=60 l=8 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 6.4/5.66, 8.5 uA under common-mode control, 0.3 V saturation fast and hot
+* Half the current at twice the W/L of the first cut's 4.53/8 keeps the same gm, flicker noise and
+* mirror pole with half the saturation voltage, so the lower folding nodes leave 50 mV of room.
+xsca fa vmd vssa vssa sky130_fd_pr__nfet_01v8 w=6.4 l=5.66 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+xscb fb vmd vssa vssa sky130_fd_pr__nfet_01v8 w=6.4 l=5.66 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * cascodes
 * 10/0.5, 35 uA
@@ -79,10 +84,10 @@ xtb o1b vbp3 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=126 l=8 nf=1 ad=36.54 as=36
 
 * common-mode control
 * The control node drives the sinks through a mirror, because the second stage inverts once more.
-* 10.2/2, 17 uA at the ib diode's density, so cmfb rests at the cmref level
-xmc vmd cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=10.2 l=2 nf=1 ad=2.958 as=2.958 pd=20.98 ps=20.98
-* 4.53/8 diode, 1:1 with each controlled sink
-xmd vmd vmd vssa vssa sky130_fd_pr__nfet_01v8 w=4.53 l=8 nf=1 ad=1.3137 as=1.3137 pd=9.64 ps=9.64
+* 5.1/2, 8.5 uA at the ib diode's density, so cmfb rests at the cmref level
+xmc vmd cmfb vdda vdda sky130_fd_pr__pfet_01v8 w=5.1 l=2 nf=1 ad=1.479 as=1.479 pd=10.78 ps=10.78
+* 6.4/5.66 diode, 1:1 with each controlled sink
+xmd vmd vmd vssa vssa sky130_fd_pr__nfet_01v8 w=6.4 l=5.66 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * output stage
 * 60/1 lvt, 130 uA, puts o1 about 0.7 V below vdda
