@@ -1,29 +1,36 @@
 # Butterfly routing check of dac1
 import numpy as np
 
+from model.randomizer import butterfly, thermometer_lines
+
 LINES = 8
-STAGES = 3
+SELECTS = 12
+
+# Thermometer bits t0..t6, selects sel0..sel11 and the zero input of each cycle of dac1_route.
+# Every butterfly cell sees two unequal lines once with its select at 0 and once at 1, and every
+# select takes its own sequence of levels, so any select stuck at 0 or 1 and any two selects
+# swapped change some unit's line. Four is the least that allows it, because twelve selects need
+# twelve different sequences that are neither all 0 nor all 1. Every thermometer bit takes both
+# levels too.
+PATTERNS = [
+    ((0, 1, 1, 1, 0, 1, 1), (0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0, 1), 0),
+    ((0, 1, 0, 1, 1, 0, 0), (1, 1, 1, 1, 0, 0, 0, 0, 1, 1, 1, 0), 0),
+    ((1, 0, 1, 0, 0, 0, 0), (1, 0, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0), 0),
+    ((0, 1, 0, 1, 0, 1, 1), (1, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0), 1),
+]
 
 
-def butterfly(thermometer, select):
-    """Line state that each unit takes: +1 on p, -1 on n, 0 on the null line.
+def unit_drive(thermometer, select):
+    """Line state of each unit, +1 on p, -1 on n, 0 on the null line, from the model's butterfly.
 
-    thermometer holds t0..t6 and select sel0..sel11, as 0 or 1. Stage s pairs
-    the lines that differ in bit s of their index, cell c is the c-th pair in
-    order of the lower index, and it swaps its lines when sel[4s + c] is 1.
+    thermometer holds t0..t6 and select sel0..sel11, as 0 or 1.
     """
-    if len(thermometer) != LINES - 1 or len(select) != 4 * STAGES:
+    if len(thermometer) != LINES - 1 or len(select) != SELECTS:
         raise ValueError("need seven thermometer bits and twelve select bits")
     if any(bit not in (0, 1) for bit in list(thermometer) + list(select)):
         raise ValueError("bits must be 0 or 1")
-    lines = [1 if bit else -1 for bit in thermometer] + [0]
-    for stage in range(STAGES):
-        lower = [index for index in range(LINES) if not index >> stage & 1]
-        for cell, first in enumerate(lower):
-            second = first | 1 << stage
-            if select[4 * stage + cell]:
-                lines[first], lines[second] = lines[second], lines[first]
-    return lines
+    word = sum(bit << index for index, bit in enumerate(select))
+    return butterfly(thermometer_lines(list(thermometer)), word)
 
 
 def logic_bits(levels, vdd):
@@ -37,6 +44,18 @@ def logic_bits(levels, vdd):
         else:
             raise ValueError(f"logic level {level:.3f} V is neither 0 nor 1")
     return bits
+
+
+def check_patterns(cycles, patterns=PATTERNS):
+    """Fail unless the cycles carry exactly the patterns, in order."""
+    if len(cycles) < len(patterns):
+        raise ValueError(f"{len(cycles)} cycles measured, {len(patterns)} patterns applied")
+    if len(cycles) > len(patterns):
+        raise ValueError(f"{len(cycles)} cycles measured, only {len(patterns)} patterns applied")
+    for index, (cycle, (thermometer, select, zero)) in enumerate(zip(cycles, patterns)):
+        seen = (tuple(cycle["thermometer"]), tuple(cycle["select"]), int(cycle["zero"]))
+        if seen != (tuple(thermometer), tuple(select), zero):
+            raise ValueError(f"cycle {index + 1} carries {seen}, not its pattern")
 
 
 def route_check(cycles, tolerance=0.1, sum_tolerance=0.25):
@@ -60,7 +79,7 @@ def route_check(cycles, tolerance=0.1, sum_tolerance=0.25):
     charges = []
     steps = []
     for cycle in cycles:
-        states = butterfly(cycle["thermometer"], cycle["select"])
+        states = unit_drive(cycle["thermometer"], cycle["select"])
         plates = np.asarray(cycle["plates"], dtype=float)
         sampled = np.asarray(cycle["sampled"], dtype=float)
         reference = float(cycle["reference"])

@@ -1,7 +1,10 @@
 # Tests of the dac1 routing check
 import pytest
 
-from measure.route import butterfly, logic_bits, route_check
+import itertools
+
+from measure.route import PATTERNS, check_patterns, logic_bits, route_check, unit_drive
+from model.randomizer import butterfly, thermometer_lines
 
 REFERENCE = 8 / 7
 UNIT = 250e-15
@@ -9,19 +12,19 @@ UNIT = 250e-15
 
 def test_pass_through():
     print("sel = 0 keeps line j on unit j")
-    assert butterfly([1, 1, 1, 0, 0, 0, 0], [0] * 12) == [1, 1, 1, -1, -1, -1, -1, 0]
+    assert unit_drive([1, 1, 1, 0, 0, 0, 0], [0] * 12) == [1, 1, 1, -1, -1, -1, -1, 0]
 
 
 def test_first_stage_first_cell():
     print("sel0 swaps lines 0 and 1")
     select = [1] + [0] * 11
-    assert butterfly([1, 0, 0, 0, 0, 0, 0], select) == [-1, 1, -1, -1, -1, -1, -1, 0]
+    assert unit_drive([1, 0, 0, 0, 0, 0, 0], select) == [-1, 1, -1, -1, -1, -1, -1, 0]
 
 
 def test_cell_numbering_of_the_last_stage():
     print("sel11 swaps lines 3 and 7 in stage 2, sel8 swaps 0 and 4")
-    assert butterfly([0, 0, 0, 1, 0, 0, 0], [0] * 11 + [1]) == [-1, -1, -1, 0, -1, -1, -1, 1]
-    assert butterfly([1, 0, 0, 0, 0, 0, 0], [0] * 8 + [1, 0, 0, 0]) == [-1, -1, -1, -1, 1, -1, -1, 0]
+    assert unit_drive([0, 0, 0, 1, 0, 0, 0], [0] * 11 + [1]) == [-1, -1, -1, 0, -1, -1, -1, 1]
+    assert unit_drive([1, 0, 0, 0, 0, 0, 0], [0] * 8 + [1, 0, 0, 0]) == [-1, -1, -1, -1, 1, -1, -1, 0]
 
 
 def test_stage_order():
@@ -29,16 +32,16 @@ def test_stage_order():
     select = [0] * 12
     select[3] = 1
     select[6] = 1
-    assert butterfly([0] * 7, select).index(0) == 4
+    assert unit_drive([0] * 7, select).index(0) == 4
 
 
 def test_all_swaps_reverse_the_lines():
     print("every cell swapping reverses the index")
-    assert butterfly([1, 0, 1, 1, 0, 0, 1], [1] * 12) == [0, 1, -1, -1, 1, 1, -1, 1]
+    assert unit_drive([1, 0, 1, 1, 0, 0, 1], [1] * 12) == [0, 1, -1, -1, 1, 1, -1, 1]
 
 
 def cycle_for(thermometer, select, vin=0.4, unit=UNIT):
-    states = butterfly(thermometer, select)
+    states = unit_drive(thermometer, select)
     expected = REFERENCE * sum(states) - 8 * vin
     return {
         "thermometer": thermometer,
@@ -125,3 +128,118 @@ def test_logic_levels():
     assert logic_bits([0.05, 1.75], 1.8) == [0, 1]
     with pytest.raises(ValueError):
         logic_bits([0.9], 1.8)
+
+
+# patterns of the first landing, which the review showed to miss eight select faults
+FIRST_LANDING = [
+    ((1, 1, 1, 0, 0, 0, 0), (0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0)),
+    ((1, 0, 0, 0, 0, 0, 0), (1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0)),
+    ((1, 1, 1, 1, 1, 1, 0), (1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1)),
+    ((1, 0, 1, 0, 1, 0, 1), (0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0)),
+    ((0, 1, 1, 0, 0, 1, 1), (0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, 1)),
+    ((0, 1, 0, 1, 1, 0, 0), (0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1)),
+    ((1, 1, 1, 1, 1, 1, 1), (0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0)),
+    ((0, 0, 0, 0, 0, 0, 0), (1, 0, 0, 0, 1, 1, 1, 1, 1, 0, 1, 0)),
+]
+
+
+def select_faults():
+    """Each select stuck at 0 and at 1, and each two selects swapped: 24 and 66 faults."""
+    faults = [("stuck", index, level) for index in range(12) for level in (0, 1)]
+    faults += [("swap", first, second) for first, second in itertools.combinations(range(12), 2)]
+    return faults
+
+
+def faulty(select, fault):
+    select = list(select)
+    kind, first, second = fault
+    if kind == "stuck":
+        select[first] = second
+    else:
+        select[first], select[second] = select[second], select[first]
+    return select
+
+
+def missed(patterns):
+    return [fault for fault in select_faults()
+            if all(unit_drive(thermometer, faulty(select, fault)) == unit_drive(thermometer, select)
+                   for thermometer, select, *_ in patterns)]
+
+
+def test_fault_list():
+    print("24 stuck selects and 66 swapped pairs")
+    faults = select_faults()
+    assert len(faults) == 90
+    assert len(set(faults)) == 90
+
+
+def test_patterns_catch_every_select_fault():
+    print(f"{len(PATTERNS)} patterns against every stuck and swapped select")
+    assert missed(PATTERNS) == []
+
+
+def test_first_landing_patterns_miss_the_reviewed_faults():
+    print("the first landing's eight patterns")
+    assert missed(FIRST_LANDING) == [
+        ("stuck", 1, 0), ("stuck", 4, 0), ("stuck", 5, 0), ("stuck", 10, 0),
+        ("swap", 4, 5), ("swap", 4, 6), ("swap", 5, 7), ("swap", 8, 10),
+    ]
+
+
+def test_every_cell_sees_unequal_lines_at_both_select_levels():
+    print("lines entering each cell, select at 0 and at 1")
+    seen = set()
+    for thermometer, select, _ in PATTERNS:
+        word = sum(bit << index for index, bit in enumerate(select))
+        for stage in range(3):
+            # lines after the stages before this one
+            lines = butterfly(thermometer_lines(list(thermometer)), word & ((1 << 4 * stage) - 1))
+            stride = 1 << stage
+            pairs = [(line, line + stride) for line in range(8) if not line & stride]
+            for cell, (first, second) in enumerate(pairs):
+                if lines[first] != lines[second]:
+                    seen.add((4 * stage + cell, select[4 * stage + cell]))
+    assert seen == {(index, level) for index in range(12) for level in (0, 1)}
+
+
+def test_patterns_are_few_and_have_one_zero_cycle():
+    print("four patterns, the last with zero")
+    assert len(PATTERNS) == 4
+    assert [zero for _, _, zero in PATTERNS] == [0, 0, 0, 1]
+    assert len({sum(unit_drive(thermometer, select)) for thermometer, select, _ in PATTERNS}) == 4
+
+
+def measured(patterns):
+    return [{"thermometer": list(thermometer), "select": list(select), "zero": zero}
+            for thermometer, select, zero in patterns]
+
+
+def test_check_patterns_accepts_the_applied_patterns():
+    print("cycles carry the patterns")
+    check_patterns(measured(PATTERNS))
+
+
+def test_check_patterns_fails_on_a_short_or_long_record():
+    print("three and five cycles")
+    with pytest.raises(ValueError):
+        check_patterns(measured(PATTERNS[:3]))
+    with pytest.raises(ValueError):
+        check_patterns(measured(PATTERNS + PATTERNS[:1]))
+
+
+def test_check_patterns_fails_on_a_wrong_select_or_zero():
+    print("sel7 flipped in cycle 2, zero missing in cycle 4")
+    cycles = measured(PATTERNS)
+    cycles[1]["select"][7] ^= 1
+    with pytest.raises(ValueError):
+        check_patterns(cycles)
+    cycles = measured(PATTERNS)
+    cycles[3]["zero"] = 0
+    with pytest.raises(ValueError):
+        check_patterns(cycles)
+
+
+def test_every_thermometer_bit_takes_both_levels():
+    print("t0..t6 at 0 and at 1")
+    for bit in range(7):
+        assert {thermometer[bit] for thermometer, _, _ in PATTERNS} == {0, 1}
