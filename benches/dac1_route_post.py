@@ -1,4 +1,4 @@
-# dac1_route figures from the transient of eight cycles
+# dac1_route figures from its transient, one cycle a pattern
 import os
 import sys
 
@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from measure.edges import crossings, first_after  # noqa: E402
-from measure.route import logic_bits, route_check  # noqa: E402
+from measure.route import PATTERNS, check_patterns, logic_bits, route_check  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 
 
@@ -35,13 +35,12 @@ def main():
 
     vdd = float(np.median(wave("vdda")))
     p1_falls = crossings(time, wave("p1"), vdd / 2, False)
+    p2_rises = crossings(time, wave("p2"), vdd / 2, True)
+    p2_falls = crossings(time, wave("p2"), vdd / 2, False)
     cycles = []
     for p1_fall in p1_falls:
-        # phase 2 of the same cycle, sampled 2 ns before it ends
-        p2_rise = first_after(crossings(time, wave("p2"), vdd / 2, True), p1_fall)
-        p2_falls = crossings(time, wave("p2"), vdd / 2, False)
-        if not np.any(p2_falls > p2_rise):
-            break
+        # phase 2 of the same cycle, sampled 2 ns before it ends; a missing edge raises
+        p2_rise = first_after(p2_rises, p1_fall)
         p2_fall = first_after(p2_falls, p2_rise)
         late = p2_fall - 2e-9
         plates = [at(f"xdac.xunit{unit}.bp", late) - at(f"xdac.xunit{unit}.bn", late) for unit in range(8)]
@@ -51,6 +50,7 @@ def main():
         cycles.append({
             "thermometer": logic_bits([at(f"t{bit}", late) for bit in range(7)], vdd),
             "select": logic_bits([at(f"sel{bit}", late) for bit in range(12)], vdd),
+            "zero": zero,
             "sampled": sampled,
             "plates": plates,
             "reference": at("refp", late) - at("refn", late),
@@ -58,8 +58,11 @@ def main():
             "charge": charge(time, vectors["i(vtopp)"] - vectors["i(vtopn)"], p1_fall, p2_fall - 1e-9),
         })
         print(f"dac1_route: cycle {len(cycles)}, zero {zero}, sampled {sampled[0]:+.3f} V, plates {' '.join(f'{value:+.3f}' for value in plates)} V")
-    figures = route_check(cycles)
+
+    # the record must carry every pattern, in order
     print(f"route_cycles = {len(cycles)}")
+    check_patterns(cycles, PATTERNS)
+    figures = route_check(cycles)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
