@@ -13,12 +13,15 @@ crefp refp 0 100p
 vrefn refn_src 0 dc {vdd/2-4/7} ac -1
 rrefn refn_src refn 50
 crefn refn 0 100p
-vvcmi vcmi_src 0 0.3
-rvcmi vcmi_src vcmi 50
+
+* bias block for vcmi, ib1 and ib2 left open because no op-amp is in this bench
+xbias vdda 0 ib1 ib2 vcmi bias
 
 * hold the top plates at vcmi with the measuring sources
-vtopp topp 0 0.3
-vtopn topn 0 0.3
+* The follower stands in for ota1's virtual ground.
+etop tophold 0 vcmi 0 1
+vtopp topp tophold 0
+vtopn topn tophold 0
 
 * hold the switches in phase 2 with the unit on a p line
 vinp inp_src 0 {vdd/2}
@@ -55,6 +58,8 @@ set num_threads=1
 op
 set opplot = $curplot
 let high_level = v(high)
+let vcmi_level = v(vcmi)
+echo "vcmi_v = $&vcmi_level"
 let area_cap = v(kit_ca)*1e-15
 let mismatch = v(kit_mm)
 

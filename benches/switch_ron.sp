@@ -13,12 +13,15 @@ crefp refp 0 100p
 vrefn refn_src 0 {vdd/2-4/7}
 rrefn refn_src refn 50
 crefn refn 0 100p
-vvcmi vcmi_src 0 0.3
-rvcmi vcmi_src vcmi 50
+
+* bias block for vcmi, ib1 and ib2 left open because no op-amp is in this bench
+xbias vdda 0 ib1 ib2 vcmi bias
 
 * hold the top plates at vcmi
-vtopp topp 0 0.3
-vtopn topn 0 0.3
+* The follower stands in for ota1's virtual ground.
+etop tophold 0 vcmi 0 1
+vtopp topp tophold 0
+vtopn topn tophold 0
 
 * sweep the inputs from the control block
 vinp inp_src 0 dc {vdd/2} ac 0
@@ -57,6 +60,8 @@ setplot new
 set keep = $curplot
 let high = {$opplot}.vdda
 let mid = {$opplot}.vcm
+let vcmi_level = {$opplot}.vcmi
+echo "vcmi_v = $&vcmi_level"
 
 * The resistance is the real part of the impedance of the switch branch. The branch admittance
 * is the port admittance with the switch on less that with it off, which removes the junctions
