@@ -62,3 +62,46 @@ def trim_figures(codes, weights, sigma_unit):
     for bit, value in enumerate(bit_weights):
         figures[f"bit{bit}_af"] = value * 1e18
     return figures
+
+
+def trim_order(codes, weights, reference, tolerance=0.1):
+    """Bit weights of a unit inside dac1 against those of a lone unit.
+
+    codes holds 0 and every single-bit code; weights are dac1's differential
+    weight (F) with the unit under test at each code, and reference the lone
+    unit's weight at the same codes on its own pins. A bit whose step in dac1
+    is not within tolerance of the lone unit's step, or whose lone step is not
+    positive, is an order error. A byte in reverse order moves every bit by a
+    factor of 2 or more.
+    """
+    codes = [int(round(code)) for code in codes]
+    weights = np.asarray(weights, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if not len(codes) == weights.size == reference.size:
+        raise ValueError("codes and weights differ in length")
+    if not (np.all(np.isfinite(weights)) and np.all(np.isfinite(reference))):
+        raise ValueError("weights hold nan or inf")
+    needed = [0] + [2**bit for bit in range(BITS)]
+    missing = [code for code in needed if code not in codes]
+    if missing:
+        raise ValueError(f"weights missing at codes {missing}")
+    inside = dict(zip(codes, weights))
+    alone = dict(zip(codes, reference))
+
+    # each bit's step against the lone unit's
+    errors = 0
+    ratios = []
+    for bit in range(BITS):
+        step = inside[2**bit] - inside[0]
+        expected = alone[2**bit] - alone[0]
+        ratio = step / expected if expected > 0 else float("nan")
+        ratios.append(ratio)
+        errors += int(not abs(ratio - 1) <= tolerance)
+    finite = [ratio for ratio in ratios if np.isfinite(ratio)]
+    return {
+        "order_errors": errors,
+        "ratio_min": min(finite) if finite else float("nan"),
+        "ratio_max": max(finite) if finite else float("nan"),
+        "lsb_step_af": (inside[1] - inside[0]) * 1e18,
+        "msb_step_af": (inside[2**(BITS - 1)] - inside[0]) * 1e18,
+    }

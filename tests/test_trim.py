@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from measure.trim import mim_sigma, trim_figures
+from measure.trim import mim_sigma, trim_figures, trim_order
 
 CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255]
 UNIT = 250e-15
@@ -95,3 +95,70 @@ def test_bad_sigma_fails():
         trim_figures(CODES, weights_for(binary()), 0.0)
     with pytest.raises(ValueError):
         mim_sigma(-1e-15, 2e-15, 4.7e-3)
+
+
+ORDER_CODES = [0] + [2**bit for bit in range(8)]
+
+
+def order_weights(bit_weights, base):
+    return [base + sum(value for bit, value in enumerate(bit_weights) if code >> bit & 1) for code in ORDER_CODES]
+
+
+def test_trim_order_in_order():
+    print("unit in dac1 steps as the lone unit")
+    figures = trim_order(ORDER_CODES, order_weights(binary(), 7 * UNIT), order_weights(binary(), UNIT))
+    assert figures["order_errors"] == 0
+    assert figures["ratio_min"] == pytest.approx(1.0)
+    assert figures["ratio_max"] == pytest.approx(1.0)
+    assert figures["lsb_step_af"] == pytest.approx(5.0)
+    assert figures["msb_step_af"] == pytest.approx(640.0)
+
+
+def test_trim_order_fails_on_a_reversed_byte():
+    print("trim[47:40] wired with bit 0 as the MSB")
+    figures = trim_order(ORDER_CODES, order_weights(binary()[::-1], 7 * UNIT), order_weights(binary(), UNIT))
+    assert figures["order_errors"] == 8
+    assert figures["lsb_step_af"] == pytest.approx(640.0)
+    assert figures["ratio_max"] == pytest.approx(128.0)
+    assert figures["ratio_min"] == pytest.approx(1 / 128)
+
+
+def test_trim_order_sees_a_factor_two_and_a_swap():
+    print("every step doubled, then bits 3 and 4 swapped")
+    doubled = [2 * value for value in binary()]
+    assert trim_order(ORDER_CODES, order_weights(doubled, 0), order_weights(binary(), 0))["order_errors"] == 8
+    swapped = binary()
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    assert trim_order(ORDER_CODES, order_weights(swapped, 0), order_weights(binary(), 0))["order_errors"] == 2
+
+
+@pytest.mark.parametrize("low, high", [(2, 5), (5, 2)])
+def test_trim_order_extremes_in_either_bit(low, high):
+    print(f"bit {low} 5 % light, bit {high} 5 % heavy")
+    bits = binary()
+    bits[low] *= 0.95
+    bits[high] *= 1.05
+    figures = trim_order(ORDER_CODES, order_weights(bits, 0), order_weights(binary(), 0))
+    assert figures["order_errors"] == 0
+    assert figures["ratio_min"] == pytest.approx(0.95)
+    assert figures["ratio_max"] == pytest.approx(1.05)
+
+
+def test_trim_order_counts_a_dead_reference_bit():
+    print("lone unit's bit 6 does not step")
+    reference = binary()
+    reference[6] = 0.0
+    figures = trim_order(ORDER_CODES, order_weights(binary(), 0), order_weights(reference, 0))
+    assert figures["order_errors"] == 1
+
+
+def test_trim_order_fails_on_missing_or_garbled_weights():
+    print("code 64 missing, a nan, lengths differ")
+    with pytest.raises(ValueError):
+        trim_order(ORDER_CODES[:-2] + [255], order_weights(binary(), 0), order_weights(binary(), 0))
+    weights = order_weights(binary(), 0)
+    weights[4] = float("nan")
+    with pytest.raises(ValueError):
+        trim_order(ORDER_CODES, weights, order_weights(binary(), 0))
+    with pytest.raises(ValueError):
+        trim_order(ORDER_CODES, order_weights(binary(), 0)[:-1], order_weights(binary(), 0))
