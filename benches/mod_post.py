@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.bitstream import cycle_instants, levels_from_counts, sample_at, thermometer_counts  # noqa: E402
 from measure.meancode import mean_code_error  # noqa: E402
+from measure.route import logic_bits, modulator_route_check  # noqa: E402
 from measure.sinefit import amplitude_error_db, fit_sine  # noqa: E402
 from measure.spicedata import analysis_seconds, read_wrdata  # noqa: E402
 from model.loop import IdealLoop  # noqa: E402
@@ -25,6 +26,13 @@ DC_AVERAGE = 128
 SINE_SETTLE = 4
 SINE_CYCLES = 256
 SINE_CYCLES_PER_SAMPLE = 20e3 * PERIOD
+
+# mod_sine's record of the selects and unit 6's drive, from the first cycle after reset
+SELECT_CYCLES = 24
+SELECT_UNIT = 6
+SELECT_INSTANT = 300e-9
+DRIVE_INSTANT = 370e-9
+REFERENCE = 8 / 7
 
 
 def environment(name):
@@ -90,6 +98,26 @@ def sine_figures(time, vectors, vdd):
     }
 
 
+def select_figures(path, vdd):
+    """Selects and one unit's drive in a window of cycles against the randomizer and butterfly model."""
+    print(f"reading {path}")
+    time, vectors = read_wrdata(path)
+    instants = cycle_instants(PERIOD, SELECT_INSTANT, RESET_CYCLES, SELECT_CYCLES)
+
+    def bits(name):
+        return [logic_bits([level], vdd)[0] for level in sample_at(time, vectors[f"v({name})"], instants)]
+
+    thermometer = np.array([bits(f"t{index}") for index in range(7)]).T
+    select = np.array([bits(f"sel{index}") for index in range(12)]).T
+    late = cycle_instants(PERIOD, DRIVE_INSTANT, RESET_CYCLES, SELECT_CYCLES)
+    unit = f"xdut.xdac1.xunit{SELECT_UNIT}"
+    drive = sample_at(time, vectors[f"v({unit}.bp)"], late) - sample_at(time, vectors[f"v({unit}.bn)"], late)
+    figures = modulator_route_check(thermometer.tolist(), select.tolist(), drive.tolist(), SELECT_UNIT, REFERENCE)
+    print(f"selects wrong in {figures['select_errors']} and unit {SELECT_UNIT}'s drive in "
+          f"{figures['drive_errors']} of {figures['select_cycles']} cycles after reset")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["dc", "sine"])
@@ -102,7 +130,11 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     print(f"reading {path}")
     time, vectors = read_wrdata(path)
-    figures = dc_figures(time, vectors, vdd) if args.bench == "dc" else sine_figures(time, vectors, vdd)
+    if args.bench == "dc":
+        figures = dc_figures(time, vectors, vdd)
+    else:
+        figures = sine_figures(time, vectors, vdd)
+        figures.update(select_figures(os.path.join(os.path.dirname(path), "selects.txt"), vdd))
     figures["cpu_s"] = cpu
     figures["cpu_cycle_s"] = cpu * PERIOD / time[-1]
     for name, value in figures.items():

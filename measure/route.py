@@ -1,7 +1,7 @@
 # Butterfly routing check of dac1
 import numpy as np
 
-from model.randomizer import butterfly, thermometer_lines
+from model.randomizer import MODE_ON, Randomizer, butterfly, thermometer_lines
 
 LINES = 8
 SELECTS = 12
@@ -111,3 +111,33 @@ def route_check(cycles, tolerance=0.1, sum_tolerance=0.25):
         "cu_ff": unit * 1e15,
         "sum_residual_steps": float(residual.max()),
     }
+
+
+def modulator_route_check(thermometers, selects, drives, unit, reference, tolerance=0.25):
+    """Selects and one unit's drive of a whole-modulator run against the model.
+
+    Cycle 0 is the first cycle after reset. thermometers and selects hold
+    t0..t6 and sel0..sel11 of each cycle as bits, drives the unit's bottom
+    plates late in phase 2 (p side less n side, V). The model is the
+    randomizer in mode on from reset, and its butterfly routes the run's own
+    thermometer bits; a drive more than tolerance of the reference from the
+    model's line is an error.
+    """
+    if not len(thermometers) == len(selects) == len(drives) or not thermometers:
+        raise ValueError("thermometer bits, selects and drives differ in number of cycles")
+    if not 0 <= unit < LINES or not reference > 0:
+        raise ValueError("need a unit from 0 to 7 and a positive reference")
+    randomizer = Randomizer()
+    select_errors = 0
+    drive_errors = 0
+    for thermometer, select, drive in zip(thermometers, selects, drives):
+        if len(select) != SELECTS or any(bit not in (0, 1) for bit in select):
+            raise ValueError("each cycle needs twelve select bits")
+        if not np.isfinite(drive):
+            raise ValueError("drive holds nan or inf")
+        randomizer.clock(MODE_ON)
+        word = randomizer.select(MODE_ON)
+        select_errors += int(list(select) != [word >> index & 1 for index in range(SELECTS)])
+        state = butterfly(thermometer_lines(list(thermometer)), word)[unit]
+        drive_errors += int(abs(drive / reference - state) > tolerance)
+    return {"select_errors": select_errors, "drive_errors": drive_errors, "select_cycles": len(selects)}

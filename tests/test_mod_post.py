@@ -6,24 +6,39 @@ import numpy as np
 import pytest
 
 from model.loop import IdealLoop, flash
+from model.randomizer import MODE_OFF, butterfly, thermometer_lines
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 390.625e-9
 VDD = 1.8
 
 
-def write_record(path, vin_of_time, cycles, y1_gain=1.0, drop_bit=False):
-    """An ideal-loop record in the bench's wrdata layout, with bits latched 45 ns into each cycle."""
-    loop = IdealLoop()
+def write_record(path, vin_of_time, cycles, y1_gain=1.0, drop_bit=False, mode=None, swap=None, wrong_drive=None,
+                 selects=True):
+    """An ideal-loop record in the bench's wrdata layout, with bits latched 45 ns into each cycle.
+
+    Beside it goes selects.txt, the window of selects and unit 6's drive that mod_sine keeps; mode,
+    swap (two select wires exchanged after the randomizer) and wrong_drive (a cycle after reset whose
+    drive is flipped) make it disagree with the model.
+    """
+    loop = IdealLoop() if mode is None else IdealLoop(mode=mode)
     time = np.arange(cycles * 40) * PERIOD / 40
     bits = np.zeros((7, time.size))
     y1 = np.zeros(time.size)
+    window = []
     for cycle in range(cycles):
         start = cycle * PERIOD
         t_bits = flash(loop.y2)
         x = vin_of_time(start + 188e-9)
         if cycle >= 4:
             loop.step(x)
+            word = loop.randomizer.select(loop.mode)
+            if swap and (word >> swap[0] & 1) != (word >> swap[1] & 1):
+                word ^= 1 << swap[0] | 1 << swap[1]
+            drive = butterfly(thermometer_lines(t_bits), word)[6]
+            if wrong_drive == cycle - 4:
+                drive = -1 if drive >= 0 else 1
+            window.append((t_bits, word, drive))
         inside = (time >= start + 45e-9) & (time < start + PERIOD + 45e-9)
         bits[:, inside] = np.array(t_bits)[:, None] * VDD
         y1[(time >= start + 200e-9) & (time < start + PERIOD + 200e-9)] = loop.y1 * y1_gain
@@ -38,6 +53,34 @@ def write_record(path, vin_of_time, cycles, y1_gain=1.0, drop_bit=False):
         handle.write(" time " + " ".join(names) + "\n")
         for row in zip(time, *columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    if selects:
+        write_selects(os.path.join(os.path.dirname(path), "selects.txt"), window[:24])
+
+
+def write_selects(path, window, garble=False):
+    """selects.txt from the cycles after reset: bits change 5 ns (selects) and 45 ns (t) into a cycle."""
+    time = 4 * PERIOD + np.arange(len(window) * 80) * PERIOD / 80
+    cycle = ((time - 4 * PERIOD) // PERIOD).astype(int)
+    phase = np.mod(time, PERIOD)
+    columns = {}
+    for bit in range(6, -1, -1):
+        now = np.array([window[c][0][bit] for c in cycle])
+        before = np.array([window[c - 1][0][bit] if c else 0 for c in cycle])
+        columns[f"v(t{bit})"] = VDD * np.where(phase >= 45e-9, now, before)
+    for bit in range(11, -1, -1):
+        now = np.array([window[c][1] >> bit & 1 for c in cycle])
+        before = np.array([window[c - 1][1] >> bit & 1 if c else 0 for c in cycle])
+        columns[f"v(sel{bit})"] = VDD * np.where(phase >= 5e-9, now, before)
+    drive = np.array([window[c][2] for c in cycle]) * np.where((phase > 200e-9) & (phase < 382e-9), 8 / 7, 0)
+    columns["v(xdut.xdac1.xunit6.bp)"] = 0.9 + drive / 2
+    columns["v(xdut.xdac1.xunit6.bn)"] = 0.9 - drive / 2
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row, instant in enumerate(time):
+            text = " ".join(f"{values[row]:.9e}" for values in columns.values())
+            if garble and row == 300:
+                text = text.replace("e", "#", 1)
+            handle.write(f"{instant:.9e} {text}\n")
 
 
 def post(bench, path, extra_env=None):
@@ -107,3 +150,61 @@ def test_short_garbled_or_missing_record_fails(tmp_path):
     assert post("dc", path)[0] != 0
     os.remove(str(tmp_path / "run.log"))
     assert post("dc", path, {"SIGNOFF_VIN_DC": "0.05"})[0] != 0
+
+
+def sine_post(tmp_path, **options):
+    path = str(tmp_path / "modulator.txt")
+    write_record(path, sine, 264, **options)
+    return post("sine", path)
+
+
+def test_selects_and_drive_of_the_model_match(tmp_path):
+    print("selects and unit 6's drive as the model gives them")
+    code, figures = sine_post(tmp_path)
+    assert code == 0
+    assert figures["select_errors"] == 0
+    assert figures["drive_errors"] == 0
+    assert figures["select_cycles"] == 24
+
+
+def test_randomizer_off_is_seen(tmp_path):
+    print("randomizer in mode off")
+    code, figures = sine_post(tmp_path, mode=MODE_OFF)
+    assert code == 0
+    assert figures["select_errors"] == 24
+    assert figures["drive_errors"] > 0
+
+
+def test_two_swapped_selects_are_seen(tmp_path):
+    print("sel4 and sel9 exchanged after the randomizer")
+    code, figures = sine_post(tmp_path, swap=(4, 9))
+    assert code == 0
+    assert figures["select_errors"] > 0
+
+
+def test_a_wrong_drive_is_seen(tmp_path):
+    print("unit 6 on the wrong line in the tenth cycle after reset")
+    code, figures = sine_post(tmp_path, wrong_drive=9)
+    assert code == 0
+    assert figures["select_errors"] == 0
+    assert figures["drive_errors"] == 1
+
+
+def test_missing_short_or_garbled_selects_fail(tmp_path):
+    print("no selects.txt, a window of 20 cycles, a garbled row")
+    path = str(tmp_path / "modulator.txt")
+    write_record(path, sine, 264, selects=False)
+    assert post("sine", path)[0] != 0
+    loop = IdealLoop()
+    window = []
+    for cycle in range(24):
+        bits = flash(loop.y2)
+        loop.step(sine((cycle + 4) * PERIOD + 188e-9))
+        word = loop.randomizer.select(loop.mode)
+        window.append((bits, word, butterfly(thermometer_lines(bits), word)[6]))
+    write_selects(str(tmp_path / "selects.txt"), window[:20])
+    assert post("sine", path)[0] != 0
+    write_selects(str(tmp_path / "selects.txt"), window, garble=True)
+    assert post("sine", path)[0] != 0
+    write_selects(str(tmp_path / "selects.txt"), window)
+    assert post("sine", path)[0] == 0

@@ -3,7 +3,7 @@ import pytest
 
 import itertools
 
-from measure.route import PATTERNS, check_patterns, logic_bits, route_check, unit_drive
+from measure.route import PATTERNS, check_patterns, logic_bits, modulator_route_check, route_check, unit_drive
 from model.randomizer import butterfly, thermometer_lines
 
 REFERENCE = 8 / 7
@@ -243,3 +243,55 @@ def test_every_thermometer_bit_takes_both_levels():
     print("t0..t6 at 0 and at 1")
     for bit in range(7):
         assert {thermometer[bit] for thermometer, _, _ in PATTERNS} == {0, 1}
+
+
+def model_window(cycles=24, seed=None, feedback=None):
+    """Selects of the randomizer in mode on from reset, with its seed or constant replaced if given."""
+    from model import randomizer as model
+
+    state = model.SEED if seed is None else seed
+    constant = model.FEEDBACK if feedback is None else feedback
+    words = []
+    for _ in range(cycles):
+        carry = state >> 23 & 1
+        state = (state << 1) & model.MASK
+        state ^= constant if carry else 0
+        words.append(sum((state >> (2 * k + 1) & 1) << k for k in range(12)))
+    return words
+
+
+def window_for(words, unit=6):
+    thermometers = [[1] * (3 + cycle % 3) + [0] * (4 - cycle % 3) for cycle in range(len(words))]
+    selects = [[word >> index & 1 for index in range(12)] for word in words]
+    drives = [REFERENCE * unit_drive(t, s)[unit] for t, s in zip(thermometers, selects)]
+    return thermometers, selects, drives
+
+
+def test_modulator_route_check_matches_the_model():
+    print("24 cycles of the model's own selects")
+    figures = modulator_route_check(*window_for(model_window()), 6, REFERENCE)
+    assert figures == {"select_errors": 0, "drive_errors": 0, "select_cycles": 24}
+
+
+def test_modulator_route_check_sees_a_wrong_seed_or_constant():
+    print("seed 5A3C97 and constant 1D872A")
+    assert modulator_route_check(*window_for(model_window(seed=0x5A3C97)), 6, REFERENCE)["select_errors"] > 0
+    assert modulator_route_check(*window_for(model_window(feedback=0x1D872A)), 6, REFERENCE)["select_errors"] > 0
+
+
+def test_modulator_route_check_sees_a_drive_at_the_null_level():
+    print("unit 6 at half the reference in cycle 3")
+    thermometers, selects, drives = window_for(model_window())
+    drives[3] = 0.5 * REFERENCE if drives[3] <= 0 else -0.5 * REFERENCE
+    assert modulator_route_check(thermometers, selects, drives, 6, REFERENCE)["drive_errors"] == 1
+
+
+def test_modulator_route_check_fails_on_garbled_cycles():
+    print("eleven selects, a nan drive, one drive short")
+    thermometers, selects, drives = window_for(model_window())
+    with pytest.raises(ValueError):
+        modulator_route_check(thermometers, [s[:11] for s in selects], drives, 6, REFERENCE)
+    with pytest.raises(ValueError):
+        modulator_route_check(thermometers, selects, drives[:3] + [float("nan")] + drives[4:], 6, REFERENCE)
+    with pytest.raises(ValueError):
+        modulator_route_check(thermometers, selects, drives[:-1], 6, REFERENCE)
