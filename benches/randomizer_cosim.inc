@@ -1,8 +1,11 @@
 * randomizer in Verilator through d_cosim
 
-* mode on (mode = 01)
+* mode off through most of rst, then on (mode = 01)
+* d_cosim keeps its outputs from the decks' first, 620 ns run, so a select that is already one when
+* the main run starts is never driven again until it changes. Turning the mode on inside rst makes
+* every select of the reset state change once.
 vmode1 mode1 0 0
-vmode0 mode0 0 {vdd}
+vmode0 mode0 0 pwl(0 0 1.45u 0 1.451u {vdd})
 
 * phi1 clocks the register; rst resets it with the loop
 alogic_in [phi1 rst mode1 mode0] [dclock dreset dmode1 dmode0] to_logic

@@ -45,3 +45,19 @@ def analysis_seconds(path):
     if match is None:
         raise ValueError(f"{path}: no rusage report")
     return float(match.group(1))
+
+
+def run_effort(path):
+    """Newton iterations of a run's transients and its MOSFET count, from its ngspice log.
+
+    The iterations come from the rusage report, the count from the body resistor list's echo.
+    """
+    with open(path) as handle:
+        log = handle.read()
+    iterations = re.search(r"^Transient iterations\s*=\s*([0-9]+)", log, re.M)
+    mosfets = re.search(r"^body resistors off in ([0-9]+) MOSFETs", log, re.M)
+    if iterations is None:
+        raise ValueError(f"{path}: no transient iterations in the rusage report")
+    if mosfets is None:
+        raise ValueError(f"{path}: no MOSFET count")
+    return int(iterations.group(1)), int(mosfets.group(1))

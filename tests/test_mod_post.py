@@ -48,7 +48,8 @@ def write_record(path, vin_of_time, cycles, y1_gain=1.0, drop_bit=False, mode=No
     if drop_bit:
         columns[0][(time >= 80 * PERIOD) & (time < 81 * PERIOD)] = 0.9
     with open(os.path.join(os.path.dirname(path), "run.log"), "w") as handle:
-        handle.write("Total analysis time (seconds) = 612.5\n")
+        handle.write("body resistors off in 1220 MOSFETs\nTotal analysis time (seconds) = 612.5\n"
+                     "Transient iterations = 180000\n")
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(names) + "\n")
         for row in zip(time, *columns):
@@ -109,6 +110,27 @@ def test_sine_of_the_ideal_loop_agrees_with_itself(tmp_path):
     assert figures["y1_rms_err_pct"] < 2
     assert figures["cycles"] == 256
     assert figures["amp_dbfs"] == pytest.approx(-6, abs=0.3)
+
+
+def test_effort_per_cycle_counts_the_first_run(tmp_path):
+    print("iterations and MOSFET evaluations a cycle, the 620 ns first run included")
+    path = str(tmp_path / "modulator.txt")
+    write_record(path, sine, 264)
+    code, figures = post("sine", path)
+    assert code == 0
+    cycles = ((264 * 40 - 1) * PERIOD / 40 + 620e-9) / PERIOD
+    assert figures["iterations"] == 180000
+    assert figures["iterations_cycle"] == pytest.approx(180000 / cycles, rel=1e-5)
+    assert figures["mosfet_evaluations_cycle"] == pytest.approx(180000 * 1220 / cycles, rel=1e-5)
+
+
+def test_a_log_without_iterations_fails(tmp_path):
+    path = str(tmp_path / "modulator.txt")
+    write_record(path, sine, 264)
+    with open(tmp_path / "run.log", "w") as handle:
+        handle.write("Total analysis time (seconds) = 612.5\n")
+    code, _ = post("sine", path)
+    assert code != 0
 
 
 def test_sine_sees_a_y1_twice_too_large(tmp_path):
