@@ -187,6 +187,7 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **Slow tail from the CMFB refresh.** The 300 fF refresh capacitors and the tie recharged onto ib every phase 2. ib biases the tail and the vbn and vbp3 mirrors, which took about 150 ns to recover, so integ1's 50 mV step needed 222 ns at ss_hot. They now return to cmref, a 6/2 diode fed at 10 uA by a copy of the vbn2 branch, and the step settles in 147 ns at ss_hot and 82 to 133 ns at the other corners (signoff sim of integ1_step, 2026-12-22). The output common mode sits 5 to 13 mV lower than before, because cmref and ib differ by a few mV.
 - **Wideband noise, third attempt.** A lower phase-2 noise bandwidth was tried two ways. A 2.2 pF Miller capacitor gave 14.0 uV at tt with 173 ns of full-scale settling at ss_hot, and a 0.42 um phase-2 top-plate switch gave 11.7 uV at tt but 183 ns at ss_hot, over the 180 ns row. Neither reaches the 8 uV budget and neither is kept. A 0.6 um switch, kept for the noise row fast and hot (below), gives 10.9 to 12.9 uV, and the row stays listed.
 - **Noise over its row fast and hot.** At ff, 85 C and 1.89 V with low capacitors the noise bench read 25.17 uV against 25 (23.91 uV at 1.71 V): kT/C of the smaller Cs1 at 85 C gave 13.3 uV, ota1's in-band noise 13.8 uV and its sampled wideband noise 16.3 uV (make crossings, 2026-12-22). integ1's phase-2 top-plate switches are 0.6 um instead of 1 um, which lowers the bandwidth over which ota1's noise is sampled: the bench reads 24.33 uV there and 17.2 to 20.3 uV at the four corners, and integ1 settles in 164 ns at ss_hot instead of 154 ns (signoff sim of noise, integ1_step and ota1_loop at the four corners and of noise_hot, 2026-12-22). The case is kept as the row noise_hot.
+- **First stage short of room fast and hot.** At ff, 85 C and 1.71 V with low resistors and capacitors the folding nodes sat at 0.632 V with vcmi at 0.341 V, so the input pair kept 71.6 mV above saturation, the common-mode-controlled sinks 21.7 mV and the folding sinks 45.5 mV; with vcmi 50 mV lower the pair kept 22.3 mV. The folding nodes are now 55 mV lower: the resistor under the cascode bias diode (xrnc) is 0.5/76 instead of 0.5/90 um, the folding sinks are 60/8 stacks at 75.5 uA, and the common-mode-controlled sinks carry half the current (8.5 uA) in 6.4/5.66 devices. At that crossing the pair keeps 125.9 mV (76.4 mV with vcmi 50 mV low), the folding sinks 97.7 mV and the common-mode sinks 258.8 mV (signoff sim of ota1_loop on benches/crossings.toml at ff_hot_low and ff_hot_low_vcmi_down, 2026-12-22). Three other sizings were tried. A wider, shorter pair (89/4.1) lowered its own margin by 3.6 mV, because the margin is about vcmi + |Vth| less the folding node and a shorter pair has a lower |Vth|. The common-mode sinks at 17 uA in 18.12/8 or 9.06/8 devices gave a common-mode phase margin of only 51 to 59 degrees, and the 9.06/4 device that keeps the area would double their flicker noise, and they are already the largest in-band contributors (about 5.6 uV each). Folding sinks of 70.8/8 raised noise_hot to 24.57 uV and 50/8 left them 52.8 mV. With half the common-mode current the common-mode crossover falls from about 5.2 to 3.2 MHz at tt and the output common mode sits about 10 mV lower (integ1_step's outcm -27 mV at tt, -65.5 mV fast and hot at 1.71 V). The rows ota1_pair_margin and ota1_sink_margin (50 mV at every corner) and their fast-and-hot forms hold it.
 
 ## ota2, integ2 and flash
 
@@ -205,6 +206,8 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **Input switch too weak at ss_cold.** At 2 and 4 um it reached 4.4 kohm near mid-rail; at 4 and 8 um it peaks at 2.0 kohm.
 - **switch_ron read leakage as resistance.** At 1 MHz the bottom-plate leakage looked like series resistance. The bench measures at 100 MHz and subtracts the off admittance from the on admittance.
 - **Injection in the charge window.** Windows that started after p1d fell picked up about 2 fC of input-switch injection, which bottom-plate sampling cancels in the circuit. dac1_route starts its windows when p1 falls.
+- **Selects read wrong after the first run.** mod_sine compared the modulator's selects with the randomizer model and read 3 of its 24 cycles wrong (CI run of 2026-12-22 on commit 006db14), with the logic right in Icarus. Every whole-modulator deck runs a 620 ns transient first to place its decision breakpoints, and d_cosim keeps the outputs of that run. A select that was already high from the reset state was never driven again until it changed, so its line stayed low in the main run. The mode input is now held off until 1.45 us, inside rst, and then turned on, so that every select of the reset state changes once after the first run. A 28-cycle copy of mod_sine at tt then read no wrong select and no wrong drive of unit 6 in the 24 cycles (signoff sim in a scratch copy, 2026-12-22).
+- **Routing patterns that could not see a wrong butterfly.** In the first eight dac1_route patterns every cycle in which sel1, sel4, sel5 or sel10 was high fed that cell two equal lines, so a stuck or swapped select passed. Four patterns now give every butterfly cell unequal lines with its select at 0 and at 1, tests/test_route.py applies each of the 24 stuck selects and 66 swaps to the route model and requires the patterns to catch it, and the bench takes 23 s of CPU instead of 54 s.
 - **Latch clock early at ss with low resistors and capacitors.** The latch clock comes from an RC delay of high-po resistor and PMOS gate, which the low resistor corner shortens. At ss, -40 C and 1.71 V with low resistors and capacitors, lclk_delay read 28.6 ns against its 30 ns floor (make crossings). The resistor is 92 um instead of 85 um, and phases_timing reads 30.6 ns there, 33.9 to 47.5 ns at the four corners and 42.7 ns at ff with high resistors and capacitors (signoff sim of phases_timing on benches/crossings.toml, 2026-12-22). A row of the configuration cannot move the resistor and capacitor corner on its own, so this case is kept in benches/crossings.toml.
 - **Supply coupled through the trim.** The trim array sat on the p side alone and returned its unselected plates to vdda, so in phase 2 topp carried up to 9 fF a unit to vdda and up to 12 fF to the substrate that topn lacked. A capacitance into a top plate passes only the change of the supply between the end of phase 1 and the end of phase 2, which is small in band. The unequal top plates were the real fault, because every common-mode movement of the top plates became a differential charge each cycle, and vcmi follows the supplies. supply_rejection read 32.8 to 50.8 dB at tt and about 35 dB at code 128 at every corner. Each side now carries the same trim array on the same code with half the former coupling capacitor, so a supply or the substrate reaches topp and topn alike, and the bench reads 76.8 dB or more at every corner and code (signoff sim of supply_rejection, 2026-12-22). This costs 18 MOSFETs a unit, 144 in the modulator.
 - **Supply rejection lost again at ss_hot.** With the repairs of ota1, ota2, the latch clock and integ1's top-plate switches merged, supply_rejection read 55.3 to 57.6 dB at ss_hot at every code, 63.7 to 68.6 dB at ss_cold, and 73.6 dB or better at tt and ff_cold (CI run of 2026-12-22 on commit a5b1785), where the trim repair alone had read 76.8 dB or more. A 50 mV step on vdda or vddd moves y1 by 0.6 to 0.9 mV a cycle at ss_hot at every code, so the path is not the trim. At ss_hot and code 0 the bench read 74.6 dB with ota1 as before its repair, 67.2 dB with ota2, integ2 and the flash as before theirs and 66.0 dB with integ1's switches and the phases as before, against 57.4 dB with all of them (scratch copies, signoff sim), so ota1's repair opens most of it. With ota1's top sources, output devices and Miller capacitors back at their old sizes and cmref kept, it read 75.2 dB, and with cmref returned to ib and the new sizes kept, 57.7 dB, so the path comes with the resized top sources or output stage, not with cmref. The row is listed until the path is understood and closed.
