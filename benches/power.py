@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from measure.edges import crossings  # noqa: E402
 from measure.power import average_power  # noqa: E402
-from measure.spicedata import analysis_seconds, read_wrdata  # noqa: E402
+from measure.spicedata import analysis_seconds, read_wrdata, run_effort  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 390.625e-9
@@ -52,7 +52,11 @@ def simulate(deck, folder, header, netlist):
     record = os.path.join(folder, deck + ".txt")
     if result.returncode != 0 or errors or not os.path.exists(record):
         sys.exit(f"error: {deck} failed (exit {result.returncode}): " + "; ".join(errors[:3]))
-    print(f"{deck}_cpu_s = {analysis_seconds(os.path.join(folder, deck + '.log')):.6g}")
+    log = os.path.join(folder, deck + ".log")
+    iterations, mosfets = run_effort(log)
+    print(f"{deck}_cpu_s = {analysis_seconds(log):.6g}")
+    print(f"{deck}_iterations = {iterations}")
+    print(f"{deck}_mosfets = {mosfets}")
     return record
 
 

@@ -20,7 +20,9 @@ deck=$(basename "$2" .run.sp)
 echo "Circuit: $deck"
 if [ -n "$FAKE_ERROR" ]; then echo "Error: $FAKE_ERROR"; fi
 if [ -f "$FAKE_RECORDS/$deck.txt" ]; then cp "$FAKE_RECORDS/$deck.txt" .; fi
+echo "body resistors off in 1222 MOSFETs"
 echo "Total analysis time (seconds) = 2.5"
+echo "Transient iterations = 4321"
 exit ${FAKE_EXIT:-0}
 """
 
@@ -86,6 +88,8 @@ def test_known_power(tmp_path, records):
     assert figures["logic_mw"] == pytest.approx(0.0036, rel=1e-4)
     assert figures["total_mw"] == pytest.approx(1.8936, rel=1e-4)
     assert figures["power_cpu_s"] == pytest.approx(2.5)
+    assert figures["power_iterations"] == 4321
+    assert figures["power_mosfets"] == 1222
 
 
 def test_supplies_are_not_swapped(tmp_path, records):
