@@ -16,7 +16,7 @@ export TMPDIR := /tmp
 RTL := rtl/randomizer.sv
 CONFIG := signoff/baftrim.toml
 
-.PHONY: all test sim cost crossings deps rtl gates unit logic signoff pending clean
+.PHONY: all test sim cost crossings offset-run deps rtl gates unit logic signoff pending clean
 
 all: rtl gates
 
@@ -100,6 +100,26 @@ crossings: all deps
 	  echo "The vcmi corners move the op-amps' input common mode by 50 mV at ss_cold, and run only the benches that take it."; } > build/crossings/header.md
 	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings/header.md \
 	    $(CROSSINGS),$(VCMI_CROSSINGS) build/crossings/process/spec/values.csv build/crossings/vcmi/spec/values.csv > doc/crossings.md
+
+# mod_dc at 0.05 V at tt in the project and in a copy with 2 mV in series with ota1's input, outside CI
+# The copy takes the project's files without build/, the randomizer library built here and the patch.
+# signoff sim may exit non-zero on a row of its own; scripts/offset_run.py then still needs both
+# records and mod_post's figures, or it fails.
+OFFSET_RUN := $(abspath build/offset_run)
+OFFSET_PATCH := tests/cases/ota1_offset_2mv.patch
+offset-run: rtl deps
+	rm -rf $(OFFSET_RUN)
+	mkdir -p $(OFFSET_RUN)/copy/build/rtl
+	git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- ./ $(OFFSET_RUN)/copy/
+	cp build/rtl/randomizer.so $(OFFSET_RUN)/copy/build/rtl/
+	patch -d $(OFFSET_RUN)/copy -p1 --batch --forward < $(OFFSET_PATCH)
+	@echo "offset-run: mod_dc at 0.05 V in the project"
+	signoff sim $(CONFIG) mod_dc --corner tt --samples 0 --at vin_dc=0.05 --out $(OFFSET_RUN)/original \
+	    || echo "offset-run: signoff sim exited with $$? (project)"
+	@echo "offset-run: mod_dc at 0.05 V in the patched copy"
+	cd $(OFFSET_RUN)/copy && signoff sim $(CONFIG) mod_dc --corner tt --samples 0 --at vin_dc=0.05 --out $(OFFSET_RUN)/patched \
+	    || echo "offset-run: signoff sim exited with $$? (copy)"
+	$(PYTHON) scripts/offset_run.py $(OFFSET_RUN)/original $(OFFSET_RUN)/patched --vin 0.05 --step 2e-3
 
 clean:
 	rm -rf build

@@ -188,6 +188,25 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **Wideband noise, third attempt.** A lower phase-2 noise bandwidth was tried two ways. A 2.2 pF Miller capacitor gave 14.0 uV at tt with 173 ns of full-scale settling at ss_hot, and a 0.42 um phase-2 top-plate switch gave 11.7 uV at tt but 183 ns at ss_hot, over the 180 ns row. Neither reaches the 8 uV budget and neither is kept. A 0.6 um switch, kept for the noise row fast and hot (below), gives 10.9 to 12.9 uV, and the row stays listed.
 - **Noise over its row fast and hot.** At ff, 85 C and 1.89 V with low capacitors the noise bench read 25.17 uV against 25 (23.91 uV at 1.71 V): kT/C of the smaller Cs1 at 85 C gave 13.3 uV, ota1's in-band noise 13.8 uV and its sampled wideband noise 16.3 uV (make crossings, 2026-12-22). integ1's phase-2 top-plate switches are 0.6 um instead of 1 um, which lowers the bandwidth over which ota1's noise is sampled: the bench reads 24.33 uV there and 17.2 to 20.3 uV at the four corners, and integ1 settles in 164 ns at ss_hot instead of 154 ns (signoff sim of noise, integ1_step and ota1_loop at the four corners and of noise_hot, 2026-12-22). The case is kept as the row noise_hot.
 
+### Offset
+
+ota1_offset holds y1 at zero at the operating point of the integrating phase, with a servo that drives the summing nodes at 1000 times y1, and reads the voltage between the summing nodes, signed as it acts at the modulator's input. Over its 12 fixed-seed mismatch samples at tt it reads -0.70 to +1.08 mV, with a mean of 0.16 mV and a sigma of 0.54 mV against the 1 mV budget, and 0.4 nV without mismatch (signoff sim of ota1_offset at tt with and without its samples, 2026-12-22). The rows ota1_offset (every sample within 3 mV) and ota1_offset_sigma (sigma at most 1 mV) keep it. The twelve runs take about 8 s of CPU in all.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Offset, mV | 0.698 | 0.024 | 0.560 | 0.233 | 1.081 | -0.489 | 0.535 | -0.346 | -0.184 | -0.705 | 0.612 | -0.056 |
+
+`make offset-run` runs mod_dc at 0.05 V at tt in the project and then in a copy to which tests/cases/ota1_offset_2mv.patch adds 2 mV in series with ota1's inp inside integ1. scripts/offset_run.py compares the shift of the mean code with the ideal loop's for a 2 mV input step, over the same 4 settling and 128 averaged cycles as mod_dc, and needs them within 0.5 mV. In its run of 2026-12-22 (16.5 minutes, 990 s of CPU) it failed:
+
+| Run | Mean code, mV | Input from mean code and y1, mV | CPU s |
+|---|---|---|---|
+| Project | 51.339 | 50.002 | 482 |
+| Copy with 2 mV | 51.339 | 52.194 | 500 |
+
+The ideal loop's mean moves by one step of 2.232 mV (2/7 V over 128 cycles) from 0.05 to 0.052 V, and the modulator's mean did not move. A 128-cycle mean moves only in such steps, and the modulator's bitstream differs from the ideal loop's from the first cycle after reset, so whether the step is taken depends on where y1 ends the window. Adding y1's change over the window, divided by a1 times 128, removes that error. The input read that way is 50.002 mV in the project, and the source moved it by 2.193 mV.
+
+The 10 % over 2 mV comes from the top plates' parasitic capacitance. An offset at the summing nodes moves the charge of the whole top-plate net, Cs1 and its parasitics, while the input moves Cs1's alone. In the noise bench's network at tt, an AC source in series with each top plate sees 2.191 pF in the integrating phase, against the 1.995 pF that the input sees (a scratch copy of the noise bench, 2026-12-22), a ratio of 1.098. ota1's offset and slow noise therefore reach the modulator's input with a gain of about 1.1, not one.
+
 ## ota2, integ2 and flash
 
 - **Common-mode loop not measurable at the port.** The CMFB senses inside ota2, so a break at the output gave a loop gain near 0.01. ota2 is split into ota2_core and ota2_cmfb, and ota2_loop breaks the loop at the control node.
