@@ -189,6 +189,25 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **Noise over its row fast and hot.** At ff, 85 C and 1.89 V with low capacitors the noise bench read 25.17 uV against 25 (23.91 uV at 1.71 V): kT/C of the smaller Cs1 at 85 C gave 13.3 uV, ota1's in-band noise 13.8 uV and its sampled wideband noise 16.3 uV (make crossings, 2026-12-22). integ1's phase-2 top-plate switches are 0.6 um instead of 1 um, which lowers the bandwidth over which ota1's noise is sampled: the bench reads 24.33 uV there and 17.2 to 20.3 uV at the four corners, and integ1 settles in 164 ns at ss_hot instead of 154 ns (signoff sim of noise, integ1_step and ota1_loop at the four corners and of noise_hot, 2026-12-22). The case is kept as the row noise_hot.
 - **First stage short of room fast and hot.** At ff, 85 C and 1.71 V with low resistors and capacitors the folding nodes sat at 0.632 V with vcmi at 0.341 V, so the input pair kept 71.6 mV above saturation, the common-mode-controlled sinks 21.7 mV and the folding sinks 45.5 mV; with vcmi 50 mV lower the pair kept 22.3 mV. The folding nodes are now 55 mV lower: the resistor under the cascode bias diode (xrnc) is 0.5/76 instead of 0.5/90 um, the folding sinks are 60/8 stacks at 75.5 uA, and the common-mode-controlled sinks carry half the current (8.5 uA) in 6.4/5.66 devices. At that crossing the pair keeps 125.9 mV (76.4 mV with vcmi 50 mV low), the folding sinks 97.7 mV and the common-mode sinks 258.8 mV (signoff sim of ota1_loop on benches/crossings.toml at ff_hot_low and ff_hot_low_vcmi_down, 2026-12-22). Three other sizings were tried. A wider, shorter pair (89/4.1) lowered its own margin by 3.6 mV, because the margin is about vcmi + |Vth| less the folding node and a shorter pair has a lower |Vth|. The common-mode sinks at 17 uA in 18.12/8 or 9.06/8 devices gave a common-mode phase margin of only 51 to 59 degrees, and the 9.06/4 device that keeps the area would double their flicker noise, and they are already the largest in-band contributors (about 5.6 uV each). Folding sinks of 70.8/8 raised noise_hot to 24.57 uV and 50/8 left them 52.8 mV. With half the common-mode current the common-mode crossover falls from about 5.2 to 3.2 MHz at tt and the output common mode sits about 10 mV lower (integ1_step's outcm -27 mV at tt, -65.5 mV fast and hot at 1.71 V). The rows ota1_pair_margin and ota1_sink_margin (50 mV at every corner) and their fast-and-hot forms hold it.
 
+### Offset
+
+ota1_offset holds y1 at zero at the operating point of the integrating phase, with a servo that drives the summing nodes at 1000 times y1, and reads the voltage between the summing nodes, signed as it acts at the modulator's input. Over its 12 fixed-seed mismatch samples at tt it reads -0.70 to +1.08 mV, with a mean of 0.16 mV and a sigma of 0.54 mV against the 1 mV budget, and 0.4 nV without mismatch (signoff sim of ota1_offset at tt with and without its samples, 2026-12-22). The rows ota1_offset (every sample within 3 mV) and ota1_offset_sigma (sigma at most 1 mV) keep it. The twelve runs take about 8 s of CPU in all.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Offset, mV | 0.698 | 0.024 | 0.560 | 0.233 | 1.081 | -0.489 | 0.535 | -0.346 | -0.184 | -0.705 | 0.612 | -0.056 |
+
+`make offset-run` runs mod_dc at 0.05 V at tt in the project and then in a copy to which tests/cases/ota1_offset_2mv.patch adds 2 mV in series with ota1's inp inside integ1. scripts/offset_run.py compares the shift of the mean code with the ideal loop's for a 2 mV input step, over the same 4 settling and 128 averaged cycles as mod_dc, and needs them within 0.5 mV. In its run of 2026-12-22 (16.5 minutes, 990 s of CPU) it failed:
+
+| Run | Mean code, mV | Input from mean code and y1, mV | CPU s |
+|---|---|---|---|
+| Project | 51.339 | 50.002 | 482 |
+| Copy with 2 mV | 51.339 | 52.194 | 500 |
+
+The ideal loop's mean moves by one step of 2.232 mV (2/7 V over 128 cycles) from 0.05 to 0.052 V, and the modulator's mean did not move. A 128-cycle mean moves only in such steps, and the modulator's bitstream differs from the ideal loop's from the first cycle after reset, so whether the step is taken depends on where y1 ends the window. Adding y1's change over the window, divided by a1 times 128, removes that error. The input read that way is 50.002 mV in the project, and the source moved it by 2.193 mV.
+
+The 10 % over 2 mV comes from the top plates' parasitic capacitance. An offset at the summing nodes moves the charge of the whole top-plate net, Cs1 and its parasitics, while the input moves Cs1's alone. In the noise bench's network at tt, an AC source in series with each top plate sees 2.191 pF in the integrating phase, against the 1.995 pF that the input sees (a scratch copy of the noise bench, 2026-12-22), a ratio of 1.098. ota1's offset and slow noise therefore reach the modulator's input with a gain of about 1.1, not one.
+
 ## ota2, integ2 and flash
 
 - **Common-mode loop not measurable at the port.** The CMFB senses inside ota2, so a break at the output gave a loop gain near 0.01. ota2 is split into ota2_core and ota2_cmfb, and ota2_loop breaks the loop at the control node.
