@@ -125,7 +125,10 @@ offset-run: rtl deps
 	@echo "offset-run: mod_dc at 0.05 V in the patched copy"
 	cd $(OFFSET_RUN)/copy && signoff sim $(CONFIG) mod_dc --corner tt --samples 0 --at vin_dc=0.05 --out $(OFFSET_RUN)/patched \
 	    || echo "offset-run: signoff sim exited with $$? (copy)"
-	$(PYTHON) scripts/offset_run.py $(OFFSET_RUN)/original $(OFFSET_RUN)/patched --vin 0.05 --step 2e-3
+	@echo "offset-run: noise at tt in the project, for the gain from ota1's input to the modulator's"
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out $(OFFSET_RUN)/noise \
+	    || echo "offset-run: signoff sim exited with $$? (noise)"
+	$(PYTHON) scripts/offset_run.py $(OFFSET_RUN)/original $(OFFSET_RUN)/patched $(OFFSET_RUN)/noise --vin 0.05 --step 2e-3
 
 clean:
 	rm -rf build

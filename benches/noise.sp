@@ -66,7 +66,7 @@ cw_topn platen 0 60f
 * vser in series with ota1's inp is the input that noise is referred to
 vser sp ap dc 0 ac 1
 vsern sn an dc 0
-* Cs1 is measured from the current into its top plates in phase 1
+* Cs1 is measured from the current into its top plates in phase 1, their whole capacitance in phase 2
 vcsp platep topp 0
 vcsn platen topn 0
 xnet vdda 0 topp topn y1p y1n sp sn vcmi p1 p2 lo integ1_network
@@ -100,6 +100,15 @@ noise v(y1p,y1n) vser dec 10 10 1g 1
 write noise_out.raw noise1.all
 noise v(topp,topn) vser dec 10 10 1g 1
 write noise_top.raw noise3.all
+
+* integrating phase: the top plates' whole capacitance, from their current as vser drives them
+* Their parasitics (trim arrays, wiring) are charged from vcmi to the summing node's voltage every
+* cycle, so ota1's noise reaches the input with a gain of Ctop/Cs1, not one. The few fF of the
+* top-plate switches' junctions beside vcsp are left out.
+ac lin 1 1k 1k
+let ctop_p = mag(i(vcsp))/(2*pi*1e3*mag(v(platep)))
+let ctop_n = mag(i(vcsn))/(2*pi*1e3*mag(v(platen)))
+wrdata noise_ctop.dat ctop_p ctop_n
 
 * sampling phase: Cs1 from the top-plate current at 1 kHz
 alterparam ph1=1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Mean-code shift of the offset run against the ideal loop
+# Input shift of the offset run against the noise bench's gain
 import argparse
 import re
 import sys
@@ -15,7 +15,8 @@ from measure.spicedata import analysis_seconds, read_wrdata  # noqa: E402
 from mod_post import DC_AVERAGE, DC_SETTLE, bitstream, run_cycles  # noqa: E402
 from model.loop import A1, IdealLoop  # noqa: E402
 
-TOLERANCE_MV = 0.5
+# The y1-corrected input is exact to well under 1 uV, so 50 uV tells a gain of 1.1 from one.
+TOLERANCE_MV = 0.05
 
 
 def mean_code(levels, vin):
@@ -59,7 +60,7 @@ def printed_figure(path, name):
     text = Path(path).read_text()
     match = re.search(rf"^{name} = (\S+)$", text, re.M)
     if match is None:
-        raise ValueError(f"{path}: mod_post printed no {name}")
+        raise ValueError(f"{path}: the post script printed no {name}")
     return float(match.group(1))
 
 
@@ -82,17 +83,25 @@ def read_run(out, vin, vdd):
             "deck": (folder / "run.sp").read_text()}
 
 
-def compare(original, patched, vin, step, tolerance):
-    """Figures of the two runs in mV, and whether the shift agrees with the ideal loop's."""
+def noise_gain(out):
+    """Gain from ota1's input to the modulator's input (Ctop/Cs1) that the noise bench printed at tt."""
+    path = Path(out) / "spec" / "noise" / "tt" / "post.log"
+    return printed_figure(path, "top_gain")
+
+
+def compare(original, patched, vin, step, gain, tolerance):
+    """Figures of the two runs in mV, and whether the input moved by the source times the noise bench's gain."""
     shift = patched["mean"] - original["mean"]
-    ideal = ideal_shift(vin, step)
     corrected = patched["corrected"] - original["corrected"]
-    difference = shift - ideal
+    expected = step * gain
+    difference = corrected - expected
     return {
         "shift_mv": 1e3 * shift,
-        "ideal_shift_mv": 1e3 * ideal,
-        "difference_mv": 1e3 * difference,
+        "ideal_shift_mv": 1e3 * ideal_shift(vin, step),
         "corrected_shift_mv": 1e3 * corrected,
+        "expected_shift_mv": 1e3 * expected,
+        "difference_mv": 1e3 * difference,
+        "gain": corrected / step,
         "passed": bool(abs(difference) <= tolerance),
     }
 
@@ -101,6 +110,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("original", help="signoff sim output folder of mod_dc in the project")
     parser.add_argument("patched", help="signoff sim output folder of mod_dc in the patched copy")
+    parser.add_argument("noise", help="signoff sim output folder of noise at tt in the project")
     parser.add_argument("--vin", type=float, default=0.05, help="mod_dc's input in V")
     parser.add_argument("--step", type=float, default=2e-3, help="the patch's source in V")
     parser.add_argument("--vdd", type=float, default=1.8, help="supply of the runs' corner in V")
@@ -110,6 +120,7 @@ def main():
     try:
         original = read_run(args.original, args.vin, args.vdd)
         patched = read_run(args.patched, args.vin, args.vdd)
+        gain = noise_gain(args.noise)
     # mod_post's helpers exit on a short record
     except (OSError, ValueError, SystemExit) as error:
         print(f"offset run: {error}")
@@ -123,22 +134,21 @@ def main():
         print("offset run: FAIL (the patch did not reach the patched run alone)")
         sys.exit(1)
 
-    figures = compare(original, patched, args.vin, args.step, TOLERANCE_MV * 1e-3)
+    figures = compare(original, patched, args.vin, args.step, gain, TOLERANCE_MV * 1e-3)
     print(f"mean code {1e3 * original['mean']:+.4f} mV in the project, {1e3 * patched['mean']:+.4f} mV in the copy "
           f"at {1e3 * args.vin:.1f} mV in")
     print(f"CPU {original['cpu_s']:.0f} s and {patched['cpu_s']:.0f} s")
-    print(f"shift_mv = {figures['shift_mv']:.4f}")
-    print(f"ideal_shift_mv = {figures['ideal_shift_mv']:.4f}")
-    print(f"difference_mv = {figures['difference_mv']:.4f}")
-    print(f"corrected_shift_mv = {figures['corrected_shift_mv']:.4f}")
+    for name in ("shift_mv", "ideal_shift_mv", "corrected_shift_mv", "expected_shift_mv", "difference_mv", "gain"):
+        print(f"{name} = {figures[name]:.5f}")
+    print(f"noise_gain = {gain:.5f}")
 
-    # the verdict is the mean code's; the y1-corrected shift is printed beside it
-    print(f"a {DC_AVERAGE}-cycle mean moves in steps of {2e3 / (7 * DC_AVERAGE):.3f} mV; corrected by y1's change "
-          f"over the window, the input moved by {figures['corrected_shift_mv']:.3f} mV "
-          f"for the {1e3 * args.step:.1f} mV source")
+    # A 128-cycle mean moves in whole steps, so the verdict takes the input corrected by y1.
+    print(f"a {DC_AVERAGE}-cycle mean moves in steps of {2e3 / (7 * DC_AVERAGE):.3f} mV; the mean code moved by "
+          f"{figures['shift_mv']:.3f} mV, the ideal loop's by {figures['ideal_shift_mv']:.3f} mV")
     verdict = "PASS" if figures["passed"] else "FAIL"
-    print(f"offset run: {verdict} (shift {figures['shift_mv']:.3f} mV against the ideal loop's "
-          f"{figures['ideal_shift_mv']:.3f} mV, within {TOLERANCE_MV} mV needed)")
+    print(f"offset run: {verdict} (input moved {figures['corrected_shift_mv']:.4f} mV against "
+          f"{figures['expected_shift_mv']:.4f} mV, the source times the noise bench's gain of {gain:.4f}, "
+          f"within {TOLERANCE_MV} mV needed)")
     sys.exit(0 if figures["passed"] else 1)
 
 

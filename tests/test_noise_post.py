@@ -23,8 +23,11 @@ def write_raw(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_records(folder, gain=2.0, device=1e-6, top_device=10e-9, resistor=1e-9, cs=(2e-12, 2e-12)):
-    """ota1's devices give device V/sqrt(Hz) at its input, gain to the output; the top plates see top_device."""
+def write_records(folder, gain=2.0, device=1e-6, top_device=10e-9, resistor=1e-9, cs=(2e-12, 2e-12), ctop=None):
+    """ota1's devices give device V/sqrt(Hz) at its input, gain to the output; the top plates see top_device.
+
+    ctop is the top plates' whole capacitance in the integrating phase, Cs1 itself unless given.
+    """
     flat = np.ones(FREQ.size)
     write_raw(folder / "noise_out.raw", {
         "onoise_spectrum": gain * device * math.sqrt(2) * flat,
@@ -38,6 +41,8 @@ def write_records(folder, gain=2.0, device=1e-6, top_device=10e-9, resistor=1e-9
         "onoise_r.xdut.xrza.rbody": resistor * flat,
     })
     (folder / "noise_cs.dat").write_text(f" frequency cs_p cs_n\n 1.0e+03 {cs[0]:.6e} {cs[1]:.6e}\n")
+    ctop = cs if ctop is None else ctop
+    (folder / "noise_ctop.dat").write_text(f" frequency ctop_p ctop_n\n 1.0e+03 {ctop[0]:.6e} {ctop[1]:.6e}\n")
 
 
 @pytest.fixture(autouse=True)
@@ -64,6 +69,27 @@ def test_known_answer(tmp_path):
     total = math.sqrt(ktc**2 + (math.sqrt(2) * 141.35e-6) ** 2 + wideband**2)
     assert figures["vin_uvrms"] == pytest.approx(total * 1e6, rel=0.01)
     assert figures["cs1_pf"] == pytest.approx(2.0)
+
+
+def test_top_plate_parasitics_raise_every_term(tmp_path):
+    print("top plates of 2.2 pF on a Cs1 of 2 pF: ota1's noise times 1.1, kT/C times sqrt(1.1)")
+    write_records(tmp_path)
+    bare = run(tmp_path)[1]
+    write_records(tmp_path, ctop=(2.1e-12, 2.3e-12))
+    code, loaded = run(tmp_path)
+    assert code == 0
+    assert loaded["top_gain"] == pytest.approx(1.1)
+    assert loaded["ctop_pf"] == pytest.approx(2.2)
+    assert loaded["inband_uvrms"] == pytest.approx(1.1 * bare["inband_uvrms"], rel=1e-3)
+    assert loaded["wideband_uvrms"] == pytest.approx(1.1 * bare["wideband_uvrms"], rel=1e-3)
+    assert loaded["ktc_uvrms"] == pytest.approx(math.sqrt(1.1) * bare["ktc_uvrms"], rel=1e-3)
+
+
+def test_top_plates_below_cs1_or_far_above_fail(tmp_path):
+    for ctop in ((1.9e-12, 1.9e-12), (3.2e-12, 3.2e-12)):
+        print(f"top plates of {ctop[0] * 1e12:.1f} pF on a Cs1 of 2 pF")
+        write_records(tmp_path, ctop=ctop)
+        assert run(tmp_path)[0] != 0
 
 
 def test_gain_divides_once(tmp_path):
@@ -101,6 +127,9 @@ def test_missing_or_garbled_records_fail(tmp_path, monkeypatch):
     print("a missing or garbled record, or no temperature, fails")
     write_records(tmp_path)
     (tmp_path / "noise_cs.dat").unlink()
+    assert run(tmp_path)[0] != 0
+    write_records(tmp_path)
+    (tmp_path / "noise_ctop.dat").unlink()
     assert run(tmp_path)[0] != 0
     write_records(tmp_path)
     text = (tmp_path / "noise_out.raw").read_text().replace("Values:", "Values:\n garbled")

@@ -57,9 +57,20 @@ def write_run(out, vin, marker=False, printed_error=None, cycles=CYCLES):
     return folder
 
 
-def compare(original, patched):
+def write_noise(out, gain=1.0):
+    """A noise run folder at tt whose post script printed the gain Ctop/Cs1."""
+    folder = out / "spec" / "noise" / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "post.log").write_text(f"vin_uvrms = 22.8\ntop_gain = {gain:.6g}\n")
+    return out
+
+
+def compare(original, patched, noise=None):
+    if noise is None:
+        noise = write_noise(original.parent / f"noise_{original.name}")
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "offset_run.py"), str(original),
-                             str(patched), "--vin", "0.05", "--step", "2e-3"], capture_output=True, text=True)
+                             str(patched), str(noise), "--vin", "0.05", "--step", "2e-3"],
+                            capture_output=True, text=True)
     print(result.stdout)
     figures = {}
     for line in result.stdout.splitlines():
@@ -93,10 +104,42 @@ def test_ideal_records_pass(tmp_path):
     assert figures["ideal_shift_mv"] == pytest.approx(1e3 * ONE_COUNT, abs=1e-4)
     assert figures["difference_mv"] == pytest.approx(0, abs=1e-4)
     assert figures["corrected_shift_mv"] == pytest.approx(2.0, abs=1e-4)
+    assert figures["gain"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_gain_of_the_noise_bench_is_judged(tmp_path):
+    print("an input moved by 2 mV against a noise bench that refers by 1.1 fails")
+    write_run(tmp_path / "original", 0.05)
+    write_run(tmp_path / "patched", 0.052, marker=True)
+    noise = write_noise(tmp_path / "noise", gain=1.1)
+    code, figures, text = compare(tmp_path / "original", tmp_path / "patched", noise)
+    assert code == 1
+    assert "offset run: FAIL" in text
+    assert figures["difference_mv"] == pytest.approx(-0.2, abs=1e-4)
+
+    print("an input moved by 2.2 mV against the same gain passes, whatever the mean code did")
+    write_run(tmp_path / "gain" / "original", 0.05)
+    write_run(tmp_path / "gain" / "patched", 0.0522, marker=True)
+    code, figures, text = compare(tmp_path / "gain" / "original", tmp_path / "gain" / "patched", noise)
+    assert code == 0
+    assert figures["expected_shift_mv"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["gain"] == pytest.approx(1.1, abs=1e-4)
+
+
+def test_missing_noise_run_fails(tmp_path):
+    print("no noise run, or one that printed no gain")
+    write_run(tmp_path / "original", 0.05)
+    write_run(tmp_path / "patched", 0.052, marker=True)
+    code, figures, text = compare(tmp_path / "original", tmp_path / "patched", tmp_path / "absent")
+    assert code == 1
+    assert "shift_mv" not in figures
+    noise = write_noise(tmp_path / "noise")
+    (noise / "spec" / "noise" / "tt" / "post.log").write_text("vin_uvrms = 22.8\n")
+    assert compare(tmp_path / "original", tmp_path / "patched", noise)[0] == 1
 
 
 def test_no_shift_or_wrong_sign_fails(tmp_path):
-    for vin, shift in ((0.05, 0.0), (0.048, -1e3 * ONE_COUNT)):
+    for vin, shift in ((0.05, 0.0), (0.048, -1e3 * ONE_COUNT), (0.051, 0.0)):
         print(f"the patched copy reads as {vin} V")
         out = tmp_path / str(vin)
         write_run(out / "original", 0.05)
