@@ -4,9 +4,12 @@
 .include cells/integ2.spice
 
 * KLU, the faster of ngspice's two direct solvers here; the deck runs only transients
-* Keep reltol at 1e-4. With 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with
-* no disturbance, which read as a rejection of 65 dB where 1e-4 reads 88 dB.
-.option klu
+* Keep reltol at 1e-4 (from the configuration). With 3e-4 the change of y1 per cycle wandered by up
+* to 14 uV at ss_cold with no disturbance.
+* Use Gear with device bypass off. The default trapezoidal rule rings from one time point to the
+* next on the switched-capacitor nodes, and with bypass on y1's change per cycle wandered by about
+* 15 uV with no disturbance, a floor of about 59 dB.
+.option klu method=gear bypass=0
 
 * Each disturbance ramps over exactly one clock period, so every instant of the cycle sees an
 * equal share of it, as a slow in-band tone would. A step at one instant would count a path
@@ -14,10 +17,16 @@
 .param period=390.625n
 .param supply_step=50m
 .param input_step=50m
-.param vdda_at={7*period}
-.param vddd_at={10*period}
-.param vssa_at={13*period}
-.param input_at={16*period}
+
+* disturbances three cycles apart from cycle 9
+* A disturbance needs the cycle before it and two after it, and gets one more. Cycles 4 to 8,
+* between the reset and the first step, are the quiet window that measures the floor.
+.param spacing=3
+.param first=9
+.param vdda_at={first*period}
+.param vddd_at={(first+spacing)*period}
+.param vssa_at={(first+2*spacing)*period}
+.param input_at={(first+3*spacing)*period}
 
 * supplies with their package resistance and decoupling
 vdda vdda_source 0 pwl(0 {vdd} {vdda_at} {vdd} {vdda_at+period} {vdd+supply_step})
@@ -106,17 +115,22 @@ cw_topn topn vssa 60f
 xint vdda vssa topp topn y1p y1n vcm vcmi ib1 p1 p1b p2 p2b rst integ1
 cw_y1p y1p vssa 40f
 cw_y1n y1n vssa 40f
+* integ2 held in reset
+* With its fixed code y2 would run to a rail within a few cycles and saturate ota2. In reset y2
+* sits at vcm, while Cs2 still samples y1 each phase 1 as in the modulator.
+vrst2 rst2 0 {vdd}
 xnext vdda vssa y1p y1n y2p y2n refp refn vcm vcmi ib2 tlo tlo tlo thi thi thi thi
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst integ2
++ p1 p1b p1d p1db p2 p2b p2d p2db rst2 integ2
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(y1p) v(y1n) v(p2) v(vdda) v(vddd) v(vssa) v(inp) v(inn)
-echo "supply_rejection: transient of 19 cycles"
-tran 0.5n 7421.875n 0 20n
-wrdata rejection.txt v(y1p) v(y1n) v(p2) v(vdda) v(vddd) v(vssa) v(inp) v(inn)
+save v(y1p) v(y1n) v(y2p) v(y2n) v(p2) v(rst) v(vdda) v(vddd) v(vssa) v(inp) v(inn)
+echo "supply_rejection: transient of 21 cycles"
+tran 0.5n 8203.125n 0 20n
+wrdata rejection.txt v(y1p) v(y1n) v(y2p) v(y2n) v(p2) v(rst) v(vdda) v(vddd) v(vssa) v(inp) v(inn)
+rusage all
 .endc
 .end
