@@ -11,6 +11,10 @@ from measure.spicedata import read_wrdata  # noqa: E402
 
 BAND = 5e-4
 
+# step sizes that the deck sets up, 1 V and 50 mV on y1; outside them the charge transfer failed
+LARGE_STEP_V = (0.95, 1.05)
+SMALL_STEP_MV = (45.0, 55.0)
+
 
 def settle(path):
     """Settling time, step and output common mode of one run, timed from the last rise of p2."""
@@ -41,6 +45,12 @@ def main():
     print(f"step_v = {large_step:.4f}")
     print(f"small_step_mv = {small_step * 1e3:.2f}")
     print(f"outcm_err_mv = {(common - 0.5 * float(vdd)) * 1e3:.2f}")
+
+    # check the steps that were timed
+    if not LARGE_STEP_V[0] <= large_step <= LARGE_STEP_V[1]:
+        sys.exit(f"integ1_step: the full-scale step is {large_step:.4f} V, outside {LARGE_STEP_V} V")
+    if not SMALL_STEP_MV[0] <= small_step * 1e3 <= SMALL_STEP_MV[1]:
+        sys.exit(f"integ1_step: the small step is {small_step * 1e3:.2f} mV, outside {SMALL_STEP_MV} mV")
 
 
 if __name__ == "__main__":
