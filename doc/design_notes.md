@@ -206,6 +206,28 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **switch_ron read leakage as resistance.** At 1 MHz the bottom-plate leakage looked like series resistance. The bench measures at 100 MHz and subtracts the off admittance from the on admittance.
 - **Injection in the charge window.** Windows that started after p1d fell picked up about 2 fC of input-switch injection, which bottom-plate sampling cancels in the circuit. dac1_route starts its windows when p1 falls.
 - **Latch clock early at ss with low resistors and capacitors.** The latch clock comes from an RC delay of high-po resistor and PMOS gate, which the low resistor corner shortens. At ss, -40 C and 1.71 V with low resistors and capacitors, lclk_delay read 28.6 ns against its 30 ns floor (make crossings). The resistor is 92 um instead of 85 um, and phases_timing reads 30.6 ns there, 33.9 to 47.5 ns at the four corners and 42.7 ns at ff with high resistors and capacitors (signoff sim of phases_timing on benches/crossings.toml, 2026-12-22). A row of the configuration cannot move the resistor and capacitor corner on its own, so this case is kept in benches/crossings.toml.
+
+## Supply rejection
+
 - **Supply coupled through the trim.** The trim array sat on the p side alone and returned its unselected plates to vdda, so in phase 2 topp carried up to 9 fF a unit to vdda and up to 12 fF to the substrate that topn lacked. A capacitance into a top plate passes only the change of the supply between the end of phase 1 and the end of phase 2, which is small in band. The unequal top plates were the real fault, because every common-mode movement of the top plates became a differential charge each cycle, and vcmi follows the supplies. supply_rejection read 32.8 to 50.8 dB at tt and about 35 dB at code 128 at every corner. Each side now carries the same trim array on the same code with half the former coupling capacitor, so a supply or the substrate reaches topp and topn alike, and the bench reads 76.8 dB or more at every corner and code (signoff sim of supply_rejection, 2026-12-22). This costs 18 MOSFETs a unit, 144 in the modulator.
-- **Supply rejection lost again at ss_hot.** With the repairs of ota1, ota2, the latch clock and integ1's top-plate switches merged, supply_rejection read 55.3 to 57.6 dB at ss_hot at every code, 63.7 to 68.6 dB at ss_cold, and 73.6 dB or better at tt and ff_cold (CI run of 2026-12-22 on commit a5b1785), where the trim repair alone had read 76.8 dB or more. A 50 mV step on vdda or vddd moves y1 by 0.6 to 0.9 mV a cycle at ss_hot at every code, so the path is not the trim. At ss_hot and code 0 the bench read 74.6 dB with ota1 as before its repair, 67.2 dB with ota2, integ2 and the flash as before theirs and 66.0 dB with integ1's switches and the phases as before, against 57.4 dB with all of them (scratch copies, signoff sim), so ota1's repair opens most of it. With ota1's top sources, output devices and Miller capacitors back at their old sizes and cmref kept, it read 75.2 dB, and with cmref returned to ib and the new sizes kept, 57.7 dB, so the path comes with the resized top sources or output stage, not with cmref. The row is listed until the path is understood and closed.
-- **A loose tolerance read as supply coupling.** With reltol 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with no disturbance, which read as 65 dB where reltol 1e-4 reads 88 dB, so supply_rejection keeps 1e-4. Each disturbance ramps over one clock period, because a step at one instant would count twice a path that is sensitive in half of the cycle.
+- **Supply rejection lost again at ss_hot, withdrawn.** With the repairs of ota1, ota2, the latch clock and integ1's top-plate switches merged, supply_rejection read 55.3 to 57.6 dB at ss_hot at every code, 63.7 to 68.6 dB at ss_cold, and 73.6 dB or better at tt and ff_cold (CI run of 2026-12-22 on commit a5b1785), where the trim repair alone had read 76.8 dB or more. A 50 mV step on vdda or vddd moves y1 by 0.6 to 0.9 mV a cycle at ss_hot at every code, so the path is not the trim. At ss_hot and code 0 the bench read 74.6 dB with ota1 as before its repair, 67.2 dB with ota2, integ2 and the flash as before theirs and 66.0 dB with integ1's switches and the phases as before, against 57.4 dB with all of them (scratch copies, signoff sim), so ota1's repair opens most of it. With ota1's top sources, output devices and Miller capacitors back at their old sizes and cmref kept, it read 75.2 dB, and with cmref returned to ib and the new sizes kept, 57.7 dB, so the path comes with the resized top sources or output stage, not with cmref. That explanation is withdrawn. Every one of these figures lay within the simulator's own floor (next entry), and the bench printed its microvolt figures per volt of disturbance, so 600 to 900 were read as 0.6 to 0.9 mV a cycle where y1 moved about 34 uV for the 50 mV step (Review of the second landing, finding S1). ota1's repair is kept.
+- **A loose tolerance read as supply coupling.** With reltol 3e-4 the change of y1 per cycle wandered by up to 14 uV at ss_cold with no disturbance, which read as 65 dB where reltol 1e-4 read 88 dB (both with the trapezoidal rule), so supply_rejection keeps 1e-4. Each disturbance ramps over one clock period, because a step at one instant would count twice a path that is sensitive in half of the cycle.
+
+### The simulator's floor
+
+supply_rejection once set only `.option klu`, so ngspice ran the trapezoidal rule with device bypass on. Late in phase 2 y1 rang from one time point to the next, and with no disturbance at all its change per cycle read about 15 uV, which the rejection arithmetic turns into about 59 dB. With dac1's fixed code y2 also ran off to a rail, so ota2 was saturated in every measurement window (Review of the second landing, finding S1).
+
+The deck now runs Gear with bypass off and keeps reltol 1e-4. integ2 is held in reset, so y2 stays at vcm while Cs2 still samples y1 as in the modulator. Each disturbance owns three cycles, one more than the rejection arithmetic needs, and cycles 4 to 8, between the reset and the first step, carry none. The post script takes the same figure over those cycles as floor_db, as if a 50 mV step had come there, and fails when it lies within 20 dB of the 60 dB row. Its microvolt figures are y1's change per cycle for the step applied. The run has 21 cycles instead of 19.
+
+The row is met at every corner and code, and the worst supply is vssa everywhere (signoff sim of supply_rejection at the four corners, 2026-12-22, commit 04d3365):
+
+| Corner | rejection_db at codes 0, 128, 255 | floor_db | CPU s a run |
+|---|---|---|---|
+| tt | 102.0, 102.2, 103.5 | 130.5 to 135.1 | 241 to 253 |
+| ss_cold | 84.1, 84.1, 84.2 | 97.7 to 97.9 | 246 to 266 |
+| ss_hot | 92.2, 92.0, 92.4 | 120.3 to 129.4 | 254 to 274 |
+| ff_cold | 109.4, 109.6, 110.9 | 121.8 to 142.2 | 300 to 332 |
+
+The twelve runs took 54 CPU-minutes from their rusage. A 50 mV step on vssa moves y1 by 1.2 uV a cycle at ss_cold. The floor there comes from a slow drift of y1 after the reset, whose change per cycle decays from 2.4 to 0.9 uV over cycles 4 to 8.
+
+integ1_step's 25 uV band for settle_small was checked the same way. With the input held at the level of four lines at p, so that nothing steps, y1 stayed within 0.003 uV of its final value from 180 ns after phase 2 rose at tt and within 0.09 uV at ss_hot with the deck's own options, and within 0.001 and 0.08 uV with Gear and bypass off. The floor is far below the band, so the deck keeps its options. With Gear and bypass off the bench read 119.4 and 114.1 ns at tt (119.9 and 114.7 ns as it is) and 161.3 and 153.9 ns at ss_hot (161.7 and 154.3 ns) for settle_ns and settle_small_ns (scratch copies of integ1_step and signoff sim of integ1_step, 2026-12-22). noise is a frequency-domain analysis, and the other transient benches judge millivolts, so no other deck was checked.
