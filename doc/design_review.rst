@@ -29,10 +29,13 @@ project.
      - .noise of the whole integrator referred to its input multiplies ota1's noise by about 3.2,
        so the noise row fails falsely or ota1 is oversized.
      - serious
-     - The noise bench refers ota1's own input noise to the modulator input with a gain of one,
-       and adds kT/C and the sampled wideband term.
-     - noise; the known answer of 141 uV for 1 uV/sqrt(Hz) in tests/test_noise.py. The run with a
-       2 mV source in series with ota1's input in a test copy is not built yet (pending).
+     - The noise bench refers ota1's own input noise to the modulator input with the gain of the
+       switched network, the top plates' whole capacitance over Cs1 (1.10, not one, because the
+       trim arrays and wiring on the top plates are charged every cycle), and adds kT/C and the
+       sampled wideband term.
+     - noise; the known answer of 141 uV for 1 uV/sqrt(Hz) in tests/test_noise.py;
+       `make offset-run`, in which 2 mV in series with ota1's input in a test copy moves the
+       y1-corrected mean of mod_dc by the source times that gain.
    * - R3
      - A 128-cycle mean taken from reset is off by 1.3 % at 0.85 V in the ideal loop, and ota1's
        offset adds one to one.

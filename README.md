@@ -73,8 +73,8 @@ You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icaru
 | `make sim` | Builds the randomizer for d_cosim, runs the whole modulator at typical on a -6 dBFS, 20 kHz sine for 264 cycles (about half an hour), prints the cycles simulated every minute and writes build/sim/modulator.png with its code and spectrum |
 | `make test` | Builds everything from source, runs the unit tests and the logic benches, runs `signoff run signoff/baftrim.toml` whole and prints signoff/pending |
 | `make cost` | Times 16 cycles of the whole modulator at tt, ss_cold and ff_cold, one run at a time, and prints the CPU seconds a cycle of each |
-| `make crossings` | Runs the block benches at the crossings of benches/crossings.toml (fast and hot at 1.71 and 1.89 V, fast with high and slow with low resistors and capacitors, ss_cold with vcmi moved 50 mV either way) and writes doc/crossings.md, in about 15 minutes on five cores |
-| `make offset-run` | Runs mod_dc at 0.05 V at tt in the project and then in a copy under build/offset_run with 2 mV in series with ota1's input (tests/cases/ota1_offset_2mv.patch), about 17 minutes, and ends with a PASS or FAIL line: the shift of the mean code must lie within 0.5 mV of the ideal loop's for a 2 mV input step. CI does not run it |
+| `make crossings` | Runs the block benches at the crossings of benches/crossings.toml (fast and hot at 1.71 and 1.89 V, fast with high and slow with low resistors and capacitors, ss_cold with vcmi moved 50 mV either way, fast and hot at 1.71 V with vcmi 50 mV low) and writes doc/crossings.md, in about 15 minutes on five cores |
+| `make offset-run` | Runs mod_dc at 0.05 V at tt in the project and then in a copy under build/offset_run with 2 mV in series with ota1's input (tests/cases/ota1_offset_2mv.patch), and noise at tt, in about 17 minutes, and ends with a PASS or FAIL line: the input read from the mean code and y1's change over the averaged cycles must move by the source times the gain that the noise bench uses (Ctop/Cs1), within 0.05 mV. CI does not run it |
 | `signoff sim signoff/baftrim.toml BENCH --corner tt` | Runs one bench at one corner while you work |
 
 The make targets that simulate first make a Python environment in build/venv with the packages of requirements.txt.

@@ -188,6 +188,7 @@ The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and syst
 - **Wideband noise, third attempt.** A lower phase-2 noise bandwidth was tried two ways. A 2.2 pF Miller capacitor gave 14.0 uV at tt with 173 ns of full-scale settling at ss_hot, and a 0.42 um phase-2 top-plate switch gave 11.7 uV at tt but 183 ns at ss_hot, over the 180 ns row. Neither reaches the 8 uV budget and neither is kept. A 0.6 um switch, kept for the noise row fast and hot (below), gives 10.9 to 12.9 uV, and the row stays listed.
 - **Noise over its row fast and hot.** At ff, 85 C and 1.89 V with low capacitors the noise bench read 25.17 uV against 25 (23.91 uV at 1.71 V): kT/C of the smaller Cs1 at 85 C gave 13.3 uV, ota1's in-band noise 13.8 uV and its sampled wideband noise 16.3 uV (make crossings, 2026-12-22). integ1's phase-2 top-plate switches are 0.6 um instead of 1 um, which lowers the bandwidth over which ota1's noise is sampled: the bench reads 24.33 uV there and 17.2 to 20.3 uV at the four corners, and integ1 settles in 164 ns at ss_hot instead of 154 ns (signoff sim of noise, integ1_step and ota1_loop at the four corners and of noise_hot, 2026-12-22). The case is kept as the row noise_hot.
 - **First stage short of room fast and hot.** At ff, 85 C and 1.71 V with low resistors and capacitors the folding nodes sat at 0.632 V with vcmi at 0.341 V, so the input pair kept 71.6 mV above saturation, the common-mode-controlled sinks 21.7 mV and the folding sinks 45.5 mV; with vcmi 50 mV lower the pair kept 22.3 mV. The folding nodes are now 55 mV lower: the resistor under the cascode bias diode (xrnc) is 0.5/76 instead of 0.5/90 um, the folding sinks are 60/8 stacks at 75.5 uA, and the common-mode-controlled sinks carry half the current (8.5 uA) in 6.4/5.66 devices. At that crossing the pair keeps 125.9 mV (76.4 mV with vcmi 50 mV low), the folding sinks 97.7 mV and the common-mode sinks 258.8 mV (signoff sim of ota1_loop on benches/crossings.toml at ff_hot_low and ff_hot_low_vcmi_down, 2026-12-22). Three other sizings were tried. A wider, shorter pair (89/4.1) lowered its own margin by 3.6 mV, because the margin is about vcmi + |Vth| less the folding node and a shorter pair has a lower |Vth|. The common-mode sinks at 17 uA in 18.12/8 or 9.06/8 devices gave a common-mode phase margin of only 51 to 59 degrees, and the 9.06/4 device that keeps the area would double their flicker noise, and they are already the largest in-band contributors (about 5.6 uV each). Folding sinks of 70.8/8 raised noise_hot to 24.57 uV and 50/8 left them 52.8 mV. With half the common-mode current the common-mode crossover falls from about 5.2 to 3.2 MHz at tt and the output common mode sits about 10 mV lower (integ1_step's outcm -27 mV at tt, -65.5 mV fast and hot at 1.71 V). The rows ota1_pair_margin and ota1_sink_margin (50 mV at every corner) and their fast-and-hot forms hold it.
+- **Noise referred with a gain of one.** The noise bench took ota1's noise to the modulator input with a gain of one, as if only Cs1 were charged from the summing node. The top plates also carry the trim arrays and their wiring, about 0.2 pF a side, which are set to vcmi in phase 1 and charged to the summing node's voltage in phase 2, so an offset or slow noise at ota1's input moves Ctop/Cs1 times as much charge as the same voltage at the input. The offset run below measured 1.096. The bench now measures the top plates' whole capacitance in the integrating phase (2.19 pF against a Cs1 of 1.99 pF at tt) and refers ota1's in-band and wideband noise by that ratio and kT/C by its square root. noise then reads 22.8 uV at tt, 19.1 at ss_cold, 22.2 at ss_hot and 22.5 at ff_cold, where it read 21.0, 17.6, 20.5 and 20.7 uV, and noise_hot reads 25.9 and 26.4 uV at 1.71 and 1.89 V against 25 (signoff sim of noise at the four corners and at ff_cold for noise_hot, 2026-12-22). noise_hot is listed in signoff/pending.
 
 ### Offset
 
