@@ -198,16 +198,15 @@ ota1_offset holds y1 at zero at the operating point of the integrating phase, wi
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Offset, mV | 0.698 | 0.024 | 0.560 | 0.233 | 1.081 | -0.489 | 0.535 | -0.346 | -0.184 | -0.705 | 0.612 | -0.056 |
 
-`make offset-run` runs mod_dc at 0.05 V at tt in the project and then in a copy to which tests/cases/ota1_offset_2mv.patch adds 2 mV in series with ota1's inp inside integ1. scripts/offset_run.py compares the shift of the mean code with the ideal loop's for a 2 mV input step, over the same 4 settling and 128 averaged cycles as mod_dc, and needs them within 0.5 mV. In its run of 2026-12-22 (16.5 minutes, 990 s of CPU) it failed:
+`make offset-run` runs mod_dc at 0.05 V at tt in the project and then in a copy to which tests/cases/ota1_offset_2mv.patch adds 2 mV in series with ota1's inp inside integ1, and the noise bench at tt. scripts/offset_run.py reads the input of each run from its mean code over mod_dc's 128 averaged cycles, corrected by y1's change over them divided by a1 times 128, and needs the shift within 0.05 mV of the source times the gain that the noise bench uses. A 128-cycle mean alone moves only in steps of 2.232 mV (2/7 V over 128 cycles), and whether the step is taken depends on where y1 ends the window, so the mean code cannot resolve 2 mV by itself. The y1-corrected input is exact in the ideal loop (tests/test_offset_run.py).
 
 | Run | Mean code, mV | Input from mean code and y1, mV | CPU s |
 |---|---|---|---|
-| Project | 51.339 | 50.002 | 482 |
-| Copy with 2 mV | 51.339 | 52.194 | 500 |
+| Project | 49.107 | 49.996 | 537 |
+| Copy with 2 mV | 51.339 | 52.194 | 564 |
+| Shift | 2.232 | 2.198 | |
 
-The ideal loop's mean moves by one step of 2.232 mV (2/7 V over 128 cycles) from 0.05 to 0.052 V, and the modulator's mean did not move. A 128-cycle mean moves only in such steps, and the modulator's bitstream differs from the ideal loop's from the first cycle after reset, so whether the step is taken depends on where y1 ends the window. Adding y1's change over the window, divided by a1 times 128, removes that error. The input read that way is 50.002 mV in the project, and the source moved it by 2.193 mV.
-
-The 10 % over 2 mV comes from the top plates' parasitic capacitance. An offset at the summing nodes moves the charge of the whole top-plate net, Cs1 and its parasitics, while the input moves Cs1's alone. In the noise bench's network at tt, an AC source in series with each top plate sees 2.191 pF in the integrating phase, against the 1.995 pF that the input sees (a scratch copy of the noise bench, 2026-12-22), a ratio of 1.098. ota1's offset and slow noise therefore reach the modulator's input with a gain of about 1.1, not one.
+The input moved by 2.198 mV, 1.099 times the source, against 1.0986 from the noise bench's top plates (2.1915 pF against a Cs1 of 1.9948 pF), so the run passed with 0.001 mV to spare (make offset-run on the files of commit 118aa21, 2026-12-22, 20 minutes on one core). An earlier run with the first form of the script, which compared the mean code alone with the ideal loop's, failed because the mean code did not take its step, and the same records read 2.193 mV with the y1 correction. That run showed the gain of about 1.1 that the noise bench now uses (ota1 and integ1, above).
 
 ## ota2, integ2 and flash
 
