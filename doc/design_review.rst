@@ -131,9 +131,9 @@ project.
 Review of the first landing
 ---------------------------
 
-The first transistor landing was reviewed by reading its netlists, benches and measurement code
-and by block simulations at the four corners and at the crossings. Cases L1 to L6 and L11 are
-serious.
+These cases come from a reading of the first transistor landing's netlists, benches and
+measurement code, and from block simulations at the four corners and at the crossings. Cases L1
+to L6 and L11 are serious.
 
 .. list-table::
    :header-rows: 1
