@@ -15,24 +15,24 @@ Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal tra
 
 ## Results
 
-Figures come from the CI run of 2026-12-22 on a clean clone of commit a5b1785 (`.ci/run` with an empty HOME, 59 minutes). That run ended SIGNOFF FAIL only because the new supply_rejection row, missed at ss_hot, was not yet in signoff/pending; it is listed now. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
+Figures come from the CI run of 2026-12-22 on a clean clone of commit c9d51dd (`.ci/run` with an empty HOME, 40 minutes alone on this machine, 5.1 CPU-hours), which ended SIGNOFF OPEN with every failing item on the pending list. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| ota1_gain | at least 66 dB | 86.7 dB | ss_hot | schematic |
-| ota1_pm (lower of the two phases) | at least 60 deg | 69.9 deg | ff_cold, phase 1 | schematic |
-| ota1_cm_pm | at least 45 deg | 66.2 deg | ff_cold | schematic |
-| integ1_settle | at most 180 ns | 163.8 ns | ss_hot | schematic |
-| noise (20 Hz to 20 kHz, input-referred) | at most 25 uVrms | 20.3 uVrms | tt | schematic (.noise and kT/C) |
+| ota1_gain | at least 66 dB | 87.5 dB | ss_hot | schematic |
+| ota1_pm (lower of the two phases) | at least 60 deg | 69.3 deg | ff_cold | schematic |
+| ota1_cm_pm | at least 45 deg | 76.7 deg | ff_cold | schematic |
+| integ1_settle | at most 180 ns | 161.7 ns | ss_hot | schematic |
+| noise (20 Hz to 20 kHz, input-referred) | at most 25 uVrms | 22.8 uVrms | tt | schematic (.noise and kT/C, referred by Ctop/Cs1) |
 | ota2_pm (lower of the two phases) | at least 60 deg | 93.1 deg | ff_cold | schematic |
-| ota2_cm_pm | at least 45 deg | 69.5 deg | ss_cold | schematic |
+| ota2_cm_pm | at least 45 deg | 68.2 deg | ss_cold | schematic |
 | trim_span | at least 4 sigma | 8.79 sigma | ff_cold | schematic |
 | bias_startup | 0.95 to 1.05 | met at every corner | | schematic |
-| sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.0010 dB | tt | schematic against the ideal loop |
-| model_agreement (y1 RMS) | at most 10 % | 0.076 % | tt | schematic against the ideal loop |
-| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.18 % | 0.85 V at ss_cold | schematic |
-| dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.13 % | tt, sample 1 | schematic with the kit's mismatch |
-| power | at most 2.8 mW | 1.53 mW | tt | schematic, logic on standard cells in a run of its own |
+| sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.0008 dB | tt | schematic against the ideal loop |
+| model_agreement (y1 RMS) | at most 10 % | 0.14 % | tt | schematic against the ideal loop |
+| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.27 % | -0.6 V at ss_hot | schematic |
+| dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.09 % | tt | schematic with the kit's mismatch |
+| power | at most 2.8 mW | 1.51 mW | tt | schematic, logic on standard cells in a run of its own |
 | logic_bench, logic_checks, logic_reset | 0 failures, 1,000 checks, 0 unknown | 0, 6,760, 0 | | RTL in Icarus |
 | sndr, thd_trimmed, thd_seeds | | not built yet | | model |
 | flow_setup, flow_hold, flow_violations | | not built yet | | OpenROAD flow |
@@ -41,32 +41,39 @@ The project's own rows, from the same run:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| ota1_tail, ota2_tail | at least 50 mV | met at every corner | |
-| ota1_gain_hot (ff, 85 C, 1.71 and 1.89 V) | at least 66 dB | 79.1 dB | 1.89 V |
-| ota1_gain_peak (y1 held at ±0.98 V) | at least 66 dB | 79.1 dB | ss_hot |
-| ota1_gain_peak_hot (ff, 85 C, 1.71 and 1.89 V) | at least 66 dB | 69.5 dB | 1.71 V |
-| noise_hot (ff, 85 C, 1.71 and 1.89 V) | at most 25 uVrms | 24.3 uVrms | 1.89 V |
-| ota1_inband_noise | at most 15 uVrms | 11.1 uVrms | ff_cold |
-| ota1_wideband_noise | at most 8 uVrms | 12.9 uVrms, not met | ff_cold |
-| integ1_settle_small (50 mV step) | at most 180 ns | 155.5 ns | ss_hot |
-| vcmi | 0.2 to 0.4 V | met at every corner | |
+| ota1_tail, ota2_tail | at least 50 mV | 245 and 507 mV | ss_hot, ss_cold |
+| ota1_pair_margin, ota1_sink_margin | at least 50 mV | 281 and 140 mV | ss_hot |
+| ota1_pair_margin_hot, ota1_sink_margin_hot (ff, 85 C, 1.71 V, vcmi 50 mV low) | at least 50 mV | 76.4 and 97.7 mV | |
+| ota1_gain_hot (ff, 85 C, 1.71 and 1.89 V) | at least 66 dB | 81.0 dB | 1.71 V |
+| ota1_gain_peak (y1 held at the ideal loop's peak at -1 dBFS, 1.027 V) | at least 66 dB | 78.6 dB | ss_hot |
+| ota1_gain_peak_hot (ff, 85 C, 1.71 and 1.89 V) | at least 66 dB | 69.2 dB | 1.71 V |
+| noise_hot (ff, 85 C, 1.71 and 1.89 V) | at most 25 uVrms | 26.4 uVrms, not met | 1.89 V |
+| ota1_inband_noise | at most 15 uVrms | 12.1 uVrms | ff_cold |
+| ota1_wideband_noise | at most 8 uVrms | 15.3 uVrms, not met | ff_cold |
+| ota1_offset (12 mismatch samples at tt) | at most 3 mV | 1.08 mV | sample 5 |
+| ota1_offset_sigma | at most 1 mV | 0.54 mV | |
+| integ1_settle_small (50 mV step) | at most 180 ns | 154.3 ns | ss_hot |
+| vcmi | 0.2 to 0.4 V | 0.238 to 0.326 V | |
 | integ2_step | at most 10 mV | 3.8 mV | ss_hot |
 | flash_thresholds | at most 16 mV | 6.1 mV | ss_cold |
 | flash_plates (plates against y2 at the latch clock) | at most 4 mV | 1.4 mV | ss_cold |
 | flash_decisions (20 mV beside each threshold) | 0 | 0 | every corner |
-| trim_bits | 0 | 0 | every corner |
-| switch_ron_input, switch_ron_vcm | at most 3 kohm | met at every corner | |
-| dac1_route | 0 | 0 | tt |
-| supply_rejection (vdda, vddd, vssa at codes 0, 128, 255) | at least 60 dB | 55.3 dB, not met | ss_hot, code 255 |
+| flash_mismatch (8 mismatch samples at tt) | at most 48 mV | 20.0 mV | sample 3 |
+| flash_mismatch_sigma (stretch, printed only) | | 9.3 mV | |
+| trim_bits, dac1_trim_order | 0 | 0 | every corner |
+| switch_ron_input, switch_ron_vcm | at most 3 kohm | 1.98 and 2.23 kohm | ss_cold |
+| dac1_route, dac1_route_cycles | 0 errors in at least 4 cycles | 0 in 4 | tt |
+| mod_selects, mod_unit_drive, mod_select_cycles | 0 errors in at least 24 cycles | 0 and 0 in 24 | tt |
+| supply_rejection (vdda, vddd, vssa at codes 0, 128, 255) | at least 60 dB | 84.1 dB, floor 97.7 dB or more | ss_cold, code 0 |
 | phase_gap, bottom_delay, bottom_delay_max, trim_reset_window, lclk_delay, lclk_high | | met at every corner (gap 7.98 ns, lclk 33.9 to 47.5 ns) | |
 
 doc/crossings.md gives the block benches at the crossings (`make crossings`). doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). In the CI run above the 18 whole-modulator runs (16 of mod_dc, of which the four mismatch samples run at tt only, mod_sine and power) took 5.5 CPU-hours, eight at a time on eight cores, and all of CI 7.4 (the children's CPU that .ci/run prints), against the 3.5 that CI aims at. The same 16-cycle deck costs 4.3 to 9.2 s of CPU a cycle at tt on this machine depending on the hour and on what else runs, so these figures move by up to two times from one run to the next; the design notes give iteration counts, which do not.
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 855 to 916 iterations at tt, 972 to 986 at ss_cold and 1,059 to 1,067 at ff_cold on 1,222 MOSFETs (1.04 to 1.30 million MOSFET evaluations a cycle), and the 18 whole-modulator runs took 3.5 of its 5.1 CPU-hours.
 
 ## Using it
 
-You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command that judges the project. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+You need the tools of the chip machine: ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, Python 3 with venv, rsync and patch (for `make offset-run`), and `signoff`, the sign-off command that judges the project. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
