@@ -11,7 +11,7 @@ from measure.bitstream import cycle_instants, levels_from_counts, sample_at, the
 from measure.meancode import mean_code_error  # noqa: E402
 from measure.route import logic_bits, modulator_route_check  # noqa: E402
 from measure.sinefit import amplitude_error_db, fit_sine  # noqa: E402
-from measure.spicedata import analysis_seconds, read_wrdata, run_effort  # noqa: E402
+from measure.spicedata import analysis_seconds, log_figure, read_wrdata, run_effort  # noqa: E402
 from model.loop import IdealLoop  # noqa: E402
 
 PERIOD = 390.625e-9
@@ -19,7 +19,6 @@ RESET_CYCLES = 4
 INPUT_INSTANT = 188e-9
 COUNT_INSTANT = 300e-9
 Y1_INSTANT = 378e-9
-FIRST_RUN = 620e-9
 BITS = [f"v(t{i})" for i in range(6, -1, -1)]
 
 DC_SETTLE = 4
@@ -130,6 +129,7 @@ def main():
     log = args.log or os.path.join(environment("SIGNOFF_DIR"), "run.log")
     cpu = analysis_seconds(log)
     iterations, mosfets = run_effort(log)
+    first_run = log_figure(log, "first_run")
     vdd = float(environment("SIGNOFF_VDD"))
     print(f"reading {path}")
     time, vectors = read_wrdata(path)
@@ -142,7 +142,7 @@ def main():
     figures["cpu_cycle_s"] = cpu * PERIOD / time[-1]
 
     # effort that does not depend on the machine, the first run that places the window included
-    cycles = (time[-1] + FIRST_RUN) / PERIOD
+    cycles = (time[-1] + first_run) / PERIOD
     figures["iterations"] = iterations
     figures["iterations_cycle"] = iterations / cycles
     figures["mosfet_evaluations_cycle"] = iterations * mosfets / cycles

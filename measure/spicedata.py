@@ -38,13 +38,18 @@ def read_wrdata(path):
     return data[:, 0], vectors
 
 
+def log_figure(path, name):
+    """The number on a line "name = number" of a log, such as ngspice's rusage report or a post script's output."""
+    with open(path) as handle:
+        match = re.search(rf"^{re.escape(name)}\s*=\s*([0-9.eE+-]+)\s*$", handle.read(), re.M)
+    if match is None:
+        raise ValueError(f"{path}: no number for {name}")
+    return float(match.group(1))
+
+
 def analysis_seconds(path):
     """CPU seconds of a run's analyses, from the rusage report in its ngspice log."""
-    with open(path) as handle:
-        match = re.search(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read(), re.M)
-    if match is None:
-        raise ValueError(f"{path}: no rusage report")
-    return float(match.group(1))
+    return log_figure(path, "Total analysis time (seconds)")
 
 
 def run_effort(path):
@@ -52,12 +57,9 @@ def run_effort(path):
 
     The iterations come from the rusage report, the count from the body resistor list's echo.
     """
+    iterations = log_figure(path, "Transient iterations")
     with open(path) as handle:
-        log = handle.read()
-    iterations = re.search(r"^Transient iterations\s*=\s*([0-9]+)", log, re.M)
-    mosfets = re.search(r"^body resistors off in ([0-9]+) MOSFETs", log, re.M)
-    if iterations is None:
-        raise ValueError(f"{path}: no transient iterations in the rusage report")
+        mosfets = re.search(r"^body resistors off in ([0-9]+) MOSFETs", handle.read(), re.M)
     if mosfets is None:
         raise ValueError(f"{path}: no MOSFET count")
-    return int(iterations.group(1)), int(mosfets.group(1))
+    return int(iterations), int(mosfets.group(1))

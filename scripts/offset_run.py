@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Input shift of the offset run against the noise bench's gain
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from measure.meancode import FULL_SCALE, mean_code_error  # noqa: E402
-from measure.spicedata import analysis_seconds, read_wrdata  # noqa: E402
+from measure.spicedata import analysis_seconds, log_figure, read_wrdata  # noqa: E402
 from mod_post import DC_AVERAGE, DC_SETTLE, bitstream, run_cycles  # noqa: E402
 from model.loop import A1, IdealLoop  # noqa: E402
 
@@ -55,15 +54,6 @@ def run_folder(out):
     return folders[0]
 
 
-def printed_figure(path, name):
-    """A figure that mod_post printed in a run's post.log."""
-    text = Path(path).read_text()
-    match = re.search(rf"^{name} = (\S+)$", text, re.M)
-    if match is None:
-        raise ValueError(f"{path}: the post script printed no {name}")
-    return float(match.group(1))
-
-
 def read_run(out, vin, vdd):
     """Mean code, y1-corrected input and CPU seconds of one mod_dc run."""
     folder = run_folder(out)
@@ -75,7 +65,7 @@ def read_run(out, vin, vdd):
     mean = mean_code(levels, vin)
 
     # the same figure as mod_post's, which must have finished
-    printed = printed_figure(folder / "post.log", "code_error_pct")
+    printed = log_figure(folder / "post.log", "code_error_pct")
     error = abs(100 * (mean - vin) / FULL_SCALE)
     if abs(printed - error) > 1e-4:
         raise ValueError(f"{folder}: mod_post printed a code error of {printed} %, the record gives {error:.6g} %")
@@ -86,7 +76,7 @@ def read_run(out, vin, vdd):
 def noise_gain(out):
     """Gain from ota1's input to the modulator's input (Ctop/Cs1) that the noise bench printed at tt."""
     path = Path(out) / "spec" / "noise" / "tt" / "post.log"
-    return printed_figure(path, "top_gain")
+    return log_figure(path, "top_gain")
 
 
 def compare(original, patched, vin, step, gain, tolerance):

@@ -7,8 +7,8 @@ import pytest
 
 from model.loop import IdealLoop, flash
 from model.randomizer import MODE_OFF, butterfly, thermometer_lines
+from postscript import ROOT, figures_of
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 390.625e-9
 VDD = 1.8
 
@@ -48,8 +48,8 @@ def write_record(path, vin_of_time, cycles, y1_gain=1.0, drop_bit=False, mode=No
     if drop_bit:
         columns[0][(time >= 80 * PERIOD) & (time < 81 * PERIOD)] = 0.9
     with open(os.path.join(os.path.dirname(path), "run.log"), "w") as handle:
-        handle.write("body resistors off in 1220 MOSFETs\nTotal analysis time (seconds) = 612.5\n"
-                     "Transient iterations = 180000\n")
+        handle.write("body resistors off in 1220 MOSFETs\nfirst_run = 6.2000000000e-07\n"
+                     "Total analysis time (seconds) = 612.5\nTransient iterations = 180000\n")
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(names) + "\n")
         for row in zip(time, *columns):
@@ -89,12 +89,7 @@ def post(bench, path, extra_env=None):
     env.update(extra_env or {})
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "mod_post.py"), bench, "--record", path],
                             capture_output=True, text=True, env=env)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, figures_of(result.stdout)
 
 
 def sine(t):
@@ -128,7 +123,8 @@ def test_a_log_without_iterations_fails(tmp_path):
     path = str(tmp_path / "modulator.txt")
     write_record(path, sine, 264)
     with open(tmp_path / "run.log", "w") as handle:
-        handle.write("Total analysis time (seconds) = 612.5\n")
+        handle.write("body resistors off in 1220 MOSFETs\nfirst_run = 6.2000000000e-07\n"
+                     "Total analysis time (seconds) = 612.5\n")
     code, _ = post("sine", path)
     assert code != 0
 

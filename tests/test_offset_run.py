@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model.loop import IdealLoop, flash
-from postscript import ROOT
+from postscript import ROOT, figures_of
 from records import garble
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
@@ -72,12 +72,7 @@ def compare(original, patched, noise=None):
                              str(patched), str(noise), "--vin", "0.05", "--step", "2e-3"],
                             capture_output=True, text=True)
     print(result.stdout)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout
+    return result.returncode, figures_of(result.stdout), result.stdout
 
 
 def test_ideal_shift_is_one_count():

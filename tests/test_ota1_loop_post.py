@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from postscript import run_post
+from records import write_wrdata
 
 FREQ = np.logspace(1, 9, 161)
 
@@ -22,23 +23,6 @@ def two_pole(dc_gain, second_pole_hz):
     return dc_gain / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * second_pole_hz)))
 
 
-def write_wrdata(path, scale, vectors):
-    names, columns = ["frequency"], [scale]
-    for name, values in vectors.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    rows = np.column_stack(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-
 MARGINS = {"tail": 300.0, "pair_a": 120.0, "pair_b": 90.0, "sink_a": 200.0, "sink_b": 210.0,
            "cmsink_a": 80.0, "cmsink_b": 150.0}
 
@@ -51,17 +35,18 @@ def write_records(folder, phase1_pole, phase2_pole, peak_gains, peak_y1=(0.98, -
         vectors[f"{name}_amp"], vectors[f"{name}_net"], vectors[f"{name}_i"] = amp, net, current
     vectors["gain1"] = two_pole(gains[0], 100e6)
     vectors["gain2"] = two_pole(gains[1], 100e6)
-    write_wrdata(os.path.join(folder, "ota1_loop.dat"), FREQ, vectors)
+    write_wrdata(os.path.join(folder, "ota1_loop.dat"), "frequency", FREQ, vectors)
 
     margins = MARGINS if margins is None else margins
-    write_wrdata(os.path.join(folder, "ota1_margins.dat"), [1.8], {name: [value] for name, value in margins.items()})
+    write_wrdata(os.path.join(folder, "ota1_margins.dat"), "frequency", [1.8],
+                 {name: [value] for name, value in margins.items()})
 
     peak = {"peak_target": [0.98]}
     for (name, y1), gain in zip(zip(("2p", "1n"), peak_y1), peak_gains):
         peak[f"y1_{name}"] = [y1]
         peak[f"re_{name}"] = [gain]
         peak[f"im_{name}"] = [-1.0]
-    write_wrdata(os.path.join(folder, "ota1_peak.dat"), [10.0], peak)
+    write_wrdata(os.path.join(folder, "ota1_peak.dat"), "frequency", [10.0], peak)
 
 
 def test_known_gains(tmp_path):

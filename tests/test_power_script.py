@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from postscript import ROOT
+from postscript import ROOT, figures_of
 from records import garble, write_wrdata
 
 PERIOD = 390.625e-9
@@ -63,12 +63,7 @@ def run_power(tmp_path, **settings):
             env[name] = value
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "power.py")],
                             capture_output=True, text=True, env=env)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures
+    return result.returncode, figures_of(result.stdout)
 
 
 @pytest.fixture
