@@ -15,7 +15,7 @@ Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal tra
 
 ## Results
 
-Figures come from the CI run of 2026-12-22 on a clean clone of commit c9d51dd (`.ci/run` with an empty HOME, 40 minutes alone on this machine, 5.1 CPU-hours), which ended SIGNOFF OPEN with every failing item on the pending list. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
+Figures come from the CI run of 2026-12-22 on a clean clone of commit 341a671 (`.ci/run` with an empty HOME, 37 minutes alone on this machine, 4.6 CPU-hours), which ended SIGNOFF OPEN with every failing item on the pending list. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The project's own rows, from the same run:
 
 doc/crossings.md gives the block benches at the crossings (`make crossings`). doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 855 to 916 iterations at tt, 972 to 986 at ss_cold and 1,059 to 1,067 at ff_cold on 1,222 MOSFETs (1.04 to 1.30 million MOSFET evaluations a cycle), and the 18 whole-modulator runs took 3.5 of its 5.1 CPU-hours.
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 855 to 916 iterations at tt, 972 to 986 at ss_cold and 1,059 to 1,067 at ff_cold on 1,222 MOSFETs (1.04 to 1.30 million MOSFET evaluations a cycle), and the 18 whole-modulator runs took 3.1 of its 4.6 CPU-hours.
 
 ## Using it
 

@@ -173,17 +173,17 @@ The repairs of the corners and crossings (ota1's top sources and CMFB reference,
 
 The 18 runs took 5.5 CPU-hours and all of CI 7.4 (443.5 minutes of user and system time that `.ci/run` prints). The block benches grew from about 0.4 to about 1.9 CPU-hours, most of it in the twelve runs of supply_rejection (19 cycles of dac1, integ1 and integ2 at reltol 1e-4, about 5 minutes each). cycle_cost stays in signoff/pending.
 
-With the randomizer's mode turned on inside rst, ota1's first stage resized and supply_rejection at Gear with bypass off, the CI run of 2026-12-22 on a clean clone of commit c9d51dd took 40 minutes alone on this machine and 5.1 CPU-hours. Each whole-modulator run now prints its Newton iterations and MOSFET evaluations a cycle, which do not move with the machine:
+With the randomizer's mode turned on inside rst, ota1's first stage resized and supply_rejection at Gear with bypass off, the CI run of 2026-12-22 on a clean clone of commit 341a671 took 37 minutes alone on this machine and 4.6 CPU-hours (the run of c9d51dd, with the same decks, 40 minutes and 5.1). Each whole-modulator run now prints its Newton iterations and MOSFET evaluations a cycle, which were the same in both runs, where the CPU was not:
 
-| Run | Corner | Iterations a cycle | MOSFET evaluations a cycle | CPU s a cycle |
+| Run | Corner | Iterations a cycle | MOSFET evaluations a cycle | CPU s a cycle, 341a671 |
 |---|---|---|---|---|
-| mod_dc, three inputs and four mismatch samples | tt | 855 to 916 | 1.04 to 1.12 million | 4.4 to 5.7 |
-| mod_dc, three inputs | ss_cold | 972 to 986 | 1.19 to 1.20 million | 5.1 to 5.5 |
-| mod_dc, three inputs | ss_hot | 876 to 919 | 1.07 to 1.12 million | 4.4 to 5.4 |
-| mod_dc, three inputs | ff_cold | 1,059 to 1,067 | 1.29 to 1.30 million | 6.3 to 6.4 |
-| mod_sine | tt | 883 | 1.08 million | 5.0 |
+| mod_dc, three inputs and four mismatch samples | tt | 855 to 917 | 1.04 to 1.12 million | 3.9 to 5.0 |
+| mod_dc, three inputs | ss_cold | 972 to 986 | 1.19 to 1.20 million | 4.9 to 5.3 |
+| mod_dc, three inputs | ss_hot | 876 to 919 | 1.07 to 1.12 million | 3.9 to 5.1 |
+| mod_dc, three inputs | ff_cold | 1,059 to 1,067 | 1.29 to 1.30 million | 4.8 to 5.0 |
+| mod_sine | tt | 883 | 1.08 million | 4.2 |
 
-The 18 whole-modulator runs took 3.5 CPU-hours and the twelve supply_rejection runs 1.0. `make cost` gave 904, 1,012 and 1,093 iterations a cycle at tt, ss_cold and ff_cold in its 16-cycle runs (2026-12-22).
+The 18 whole-modulator runs took 3.1 CPU-hours and the twelve supply_rejection runs 1.0. `make cost` gave 904, 1,012 and 1,093 iterations a cycle at tt, ss_cold and ff_cold in its 16-cycle runs (2026-12-22).
 
 ## ota1 and integ1
 
