@@ -69,7 +69,7 @@ The project's own rows, from the same run:
 
 doc/crossings.md gives the block benches at the crossings (`make crossings`). doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 855 to 916 iterations at tt, 972 to 986 at ss_cold and 1,059 to 1,067 at ff_cold on 1,222 MOSFETs (1.04 to 1.30 million MOSFET evaluations a cycle), and the 18 whole-modulator runs took 3.1 of its 4.6 CPU-hours.
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 855 to 917 iterations at tt, 972 to 986 at ss_cold and 1,059 to 1,067 at ff_cold on 1,222 MOSFETs (1.04 to 1.30 million MOSFET evaluations a cycle), and the 18 whole-modulator runs took 3.1 of its 4.6 CPU-hours.
 
 ## Using it
 
