@@ -110,13 +110,16 @@ cw_vcmi vcmi 0 80f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdda) v(y2p) v(y2n) v(xflash.byp) v(xflash.byn) v(lclk) v(refp) v(refn) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-echo "flash_plates: 3 reset cycles, 16 levels"
-tran 1n 7615n 0 5n
+save v(vdda) v(phi1) v(y2p) v(y2n) v(xflash.byp) v(xflash.byn) v(lclk) v(refp) v(refn) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+* Steps of at most 1 ns: with 5 ns steps the solver moved some SR latches to their other
+* state up to 3 ns before the latch clock rose (18 such edges at ss_hot), where their nodes hold
+* less charge than its error estimate sees; every decision was still right.
+echo "flash_plates: 3 reset cycles, 16 levels, the last held to the next phi1"
+tran 1n 7815n 0 1n
 let y2 = v(y2p)-v(y2n)
 let plates = v(xflash.byp)-v(xflash.byn)
 let vref = v(refp)-v(refn)
 let supply = v(vdda)
-wrdata flash_plates y2 plates vref supply v(lclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+wrdata flash_plates y2 plates vref supply v(phi1) v(lclk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from measure.bitstream import cycle_instants, levels_from_counts, sample_at, thermometer_counts  # noqa: E402
+from measure.bitstream import cycle_instants, levels_from_counts, sample_at, stray_edges, thermometer_counts  # noqa: E402
 from measure.meancode import mean_code_error  # noqa: E402
 from measure.route import logic_bits, modulator_route_check  # noqa: E402
 from measure.sinefit import amplitude_error_db, fit_sine  # noqa: E402
@@ -20,6 +20,9 @@ INPUT_INSTANT = 188e-9
 COUNT_INSTANT = 300e-9
 Y1_INSTANT = 378e-9
 BITS = [f"v(t{i})" for i in range(6, -1, -1)]
+# where a decision may change t[6:0] in a cycle: phi1 rises 2.25 ns in, the latch clock 30 to 50 ns
+# after it (row lclk_delay), and the latches drive their lines within 55 ns of it (row t_delay)
+DECISION_WINDOW = (30e-9, 60e-9)
 
 DC_SETTLE = 4
 DC_AVERAGE = 128
@@ -59,6 +62,15 @@ def bitstream(time, vectors, vdd, count):
     return levels_from_counts(counts), y1
 
 
+def held_code(time, vectors, vdd, count):
+    """Edges of t[6:0] outside the decision window in the cycles after reset, with the first cycles that have them."""
+    starts = cycle_instants(PERIOD, 0.0, RESET_CYCLES, count)
+    stray = stray_edges(time, [vectors[name] for name in BITS], vdd, starts, DECISION_WINDOW, PERIOD)
+    for cycle in np.nonzero(stray)[0][:5]:
+        print(f"cycle {cycle} after reset: {stray[cycle]} edges of t outside the decision window")
+    return int(stray.sum())
+
+
 def dc_figures(time, vectors, vdd):
     vin = float(environment("SIGNOFF_VIN_DC"))
     count = run_cycles(time, DC_SETTLE + DC_AVERAGE)
@@ -68,6 +80,7 @@ def dc_figures(time, vectors, vdd):
     return {
         "code_error_pct": abs(error),
         "cycles": DC_AVERAGE,
+        "t_stray_edges": held_code(time, vectors, vdd, count),
         "y1_peak_v": float(np.abs(y1[DC_SETTLE:]).max()),
     }
 
@@ -91,6 +104,7 @@ def sine_figures(time, vectors, vdd):
     return {
         "amp_err_db": abs(amplitude_error_db(circuit_amplitude, model_amplitude)),
         "cycles": SINE_CYCLES,
+        "t_stray_edges": held_code(time, vectors, vdd, count),
         "y1_rms_err_pct": abs(100 * (circuit_rms / model_rms - 1)),
         "amp_dbfs": 20 * np.log10(circuit_amplitude),
         "y1_rms_v": circuit_rms,

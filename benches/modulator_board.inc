@@ -19,8 +19,11 @@ set xtrtol=14
 * place the decision breakpoints on this run's own latch clock
 * lclk moves by tens of ps within a run, so a run of two cycles finds its edges, and breakpoints
 * then cover the decision from 4.5 ns before lclk rises to 4.5 ns after, and the latches' reset
-* from 0.75 ns before lclk falls to 0.75 ns after. A single step of 0.7 ns across that reset at
-* ss_hot left one SR latch at its balance point, which long steps then held for a whole phase 2.
+* every 0.25 ns from 0.75 ns before lclk falls to 0.75 ns after. A single step of 0.7 ns across that
+* reset at ss_hot left one SR latch at its balance point, which long steps then held for a whole
+* phase 2, and steps of 0.56 ns between breakpoints 1.5 ns apart moved SR latches to their other
+* state as the StrongARM reset (2 edges of t in phase 2 in 640 cycles at ss_hot; none in the run
+* that had them with 0.5, 0.375 or 0.25 ns, which cost 3, 4 and 7 % more iterations there).
 * benches/decision_check.inc, at the end of the run, makes sure that lclk stayed there.
 .control
 save v(xdut.lclk)
@@ -40,8 +43,13 @@ let w4 = window + 6n
 let w5 = window + 7.5n
 let w6 = window + 9n
 let r0 = lclk_reset - 390.625n - 2.25n - 0.75n
-let r1 = r0 + 1.5n
-alter @vdecide[pwl] = [ 0 0 $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 $&r0 1m $&r1 0 390.625n 0 ]
+let r1 = r0 + 0.25n
+let r2 = r0 + 0.5n
+let r3 = r0 + 0.75n
+let r4 = r0 + 1n
+let r5 = r0 + 1.25n
+let r6 = r0 + 1.5n
+alter @vdecide[pwl] = [ 0 0 $&w0 0 $&w1 1m $&w2 0 $&w3 1m $&w4 0 $&w5 1m $&w6 0 $&r0 1m $&r1 0 $&r2 1m $&r3 0 $&r4 1m $&r5 0 $&r6 1m 390.625n 0 ]
 echo decision breakpoints from $&w0 s and reset breakpoints from $&r0 s after phi1
 .endc
 

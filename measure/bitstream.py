@@ -1,6 +1,8 @@
 # Clocked samples of transient waveforms
 import numpy as np
 
+from measure.edges import crossings
+
 
 def sample_at(time, values, instants):
     """Values of a transient waveform at the given instants, linearly interpolated."""
@@ -47,3 +49,27 @@ def levels_from_counts(counts, steps=7):
     if np.any((counts < 0) | (counts > steps)):
         raise ValueError("count out of range")
     return (2 * counts - steps) / steps
+
+
+def stray_edges(time, bits, vdd, starts, window, period):
+    """Edges of the bit waveforms in each cycle that fall outside the decision window.
+
+    starts holds the instant each cycle begins and window the (earliest, latest)
+    offset into a cycle at which a decision may change a bit. Every crossing of
+    half vdd from a cycle's start to the next (or to the record's end) outside
+    that window is counted, a cycle each.
+    """
+    early, late = window
+    if not 0 <= early < late < period:
+        raise ValueError("the window must lie inside the cycle")
+    if not bits:
+        raise ValueError("no bit waveforms")
+    edges = np.sort(np.concatenate([
+        np.concatenate([crossings(time, waveform, vdd / 2, rising=True),
+                        crossings(time, waveform, vdd / 2, rising=False)])
+        for waveform in bits]))
+    counts = []
+    for start in np.asarray(starts, dtype=float):
+        offset = edges[(edges >= start) & (edges < start + period)] - start
+        counts.append(int(np.count_nonzero((offset < early) | (offset > late))))
+    return np.array(counts)

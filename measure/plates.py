@@ -65,3 +65,31 @@ def wrong_decisions(levels, decided, vref):
     thresholds = (np.arange(THRESHOLDS.size) - 3) / 8 * vref
     above = levels[:, None] > thresholds[None, :]
     return np.argwhere(decided != above)
+
+
+def output_timing(time, lines, level, phi1_edges, lclk_edges, span):
+    """When the flash's outputs change in each cycle, from phi1's rise.
+
+    lines holds the t waveforms, phi1_edges and lclk_edges one rising edge of
+    each clock a cycle, and span how long after phi1 a cycle is searched (up
+    to the next decision). Returns, a cycle each, the delay of the last t edge
+    from phi1 (nan where no line changed) and the count of t edges before
+    that cycle's latch clock, which a held code must not have.
+    """
+    phi1_edges = np.asarray(phi1_edges, dtype=float)
+    lclk_edges = np.asarray(lclk_edges, dtype=float)
+    if phi1_edges.shape != lclk_edges.shape or phi1_edges.size == 0:
+        raise ValueError("one phi1 and one latch clock edge a cycle needed")
+    if not span > 0 or np.any(lclk_edges <= phi1_edges) or np.any(lclk_edges >= phi1_edges + span):
+        raise ValueError("each latch clock edge must fall within its cycle's span")
+    if not lines:
+        raise ValueError("no output lines")
+    edges = np.sort(np.concatenate([
+        np.concatenate([crossings(time, wave, level, rising=True), crossings(time, wave, level, rising=False)])
+        for wave in lines]))
+    last, early = [], []
+    for phi1, lclk in zip(phi1_edges, lclk_edges):
+        inside = edges[(edges >= phi1) & (edges < phi1 + span)]
+        last.append(inside[-1] - phi1 if inside.size else np.nan)
+        early.append(int(np.count_nonzero(inside < lclk)))
+    return np.array(last), np.array(early)

@@ -56,3 +56,39 @@ def test_missing_latch_clock_fails(tmp_path):
         columns["v(lclk)"] = np.zeros(time.size)
     rewrite(path, stop)
     assert run_post("flash_plates_post.py", tmp_path)[0] != 0
+
+
+def test_early_and_late_output_edges(tmp_path):
+    print("t2 pulses high 10 to 14 ns into the eighth decision's cycle, before its latch clock")
+    path = tmp_path / "flash_plates"
+    write_bench_record(path, np.zeros(16))
+    cycle = 390.625e-9
+
+    def glitch(time, columns):
+        phase = time - (4 + 7) * cycle
+        columns["v(q2)"] = np.where((phase >= 10e-9) & (phase < 14e-9), 1.8, columns["v(q2)"])
+    rewrite(path, glitch)
+    code, figures = run_post("flash_plates_post.py", tmp_path)
+    assert code == 0
+    assert figures["t_early_edges"] == 2
+
+    print("t6 changes again 300 ns into the same cycle")
+    write_bench_record(path, np.zeros(16))
+
+    def late(time, columns):
+        phase = time - (4 + 7) * cycle
+        columns["v(q6)"] = np.where((phase >= 300e-9) & (phase < cycle), 1.8 - columns["v(q6)"], columns["v(q6)"])
+    rewrite(path, late)
+    code, figures = run_post("flash_plates_post.py", tmp_path)
+    assert code == 0
+    assert figures["t_delay_ns"] > 290
+
+
+def test_record_short_of_the_last_cycle_fails(tmp_path):
+    print("the record stops 100 ns into the last decision's cycle")
+    path = tmp_path / "flash_plates"
+    write_bench_record(path, np.zeros(16))
+    time, columns = read_wrdata(path)
+    keep = time < (4 + 15) * 390.625e-9 + 100e-9
+    write_wrdata(path, "time", time[keep], {name: values[keep] for name, values in columns.items()})
+    assert run_post("flash_plates_post.py", tmp_path)[0] != 0

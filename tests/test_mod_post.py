@@ -226,3 +226,29 @@ def test_missing_short_or_garbled_selects_fail(tmp_path):
     assert post("sine", path)[0] != 0
     write_selects(str(tmp_path / "selects.txt"), window)
     assert post("sine", path)[0] == 0
+
+
+def test_code_held_outside_the_decision_window(tmp_path):
+    print("t3 flips at the latch reset of one cycle, 205 ns in, and the next decision sets it back")
+    path = str(tmp_path / "modulator.txt")
+    write_record(path, lambda t: 0.05, 136)
+    env = {"SIGNOFF_VIN_DC": "0.05"}
+    code, figures = post("dc", path, env)
+    assert code == 0
+    assert figures["t_stray_edges"] == 0
+
+    lines = open(path).read().splitlines()
+    names = lines[0].split()
+    column = names.index("v(t3)")
+    rows = [[float(value) for value in line.split()] for line in lines[1:]]
+    start = 60 * PERIOD
+    for row in rows:
+        if start + 205e-9 <= row[0] < start + PERIOD + 45e-9:
+            row[column] = VDD - row[column]
+    with open(path, "w") as handle:
+        handle.write(lines[0] + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    code, figures = post("dc", path, env)
+    assert code == 0
+    assert figures["t_stray_edges"] == 1

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.plates import bit_levels, cycle_edges, level_check, wrong_decisions
+from measure.plates import bit_levels, cycle_edges, level_check, output_timing, wrong_decisions
 
 from postscript import run_post
 
@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 100e-9
 VDD = 1.8
 VREF = 8 / 7
+DECIDED = 40e-9
 
 
 def clock(cycles, delay=40e-9):
@@ -98,20 +99,25 @@ def write_bench_record(path, errors, flip=None):
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     from flash_plates_post import FIRST_DECISION, PERIOD as CYCLE, TARGETS
     cycles = FIRST_DECISION + len(TARGETS) + 1
-    time = np.arange(cycles * 200) * CYCLE / 200
+    time = np.arange(cycles * 1000) * CYCLE / 1000
     cycle = (time // CYCLE).astype(int)
     phase = time - cycle * CYCLE
     level = np.clip(cycle - FIRST_DECISION, 0, len(TARGETS) - 1)
     y2 = np.where(cycle >= FIRST_DECISION, np.asarray(TARGETS)[level], 0.0)
     plates = y2 + np.where(cycle >= FIRST_DECISION, np.asarray(errors)[level], 0.0)
+    phi1 = np.where((phase >= 2.5e-9) & (phase < 185e-9), VDD, 0.0)
     lclk = np.where((phase >= 38e-9) & (phase < 160e-9), VDD, 0.0)
+    # the outputs change DECIDED after each cycle starts, 2 ns after the latch clock
+    decided = ((time - DECIDED) // CYCLE).astype(int)
+    code_level = np.clip(decided - FIRST_DECISION, 0, len(TARGETS) - 1)
+    code_y2 = np.where(decided >= FIRST_DECISION, np.asarray(TARGETS)[code_level], 0.0)
     thresholds = (np.arange(7) - 3) / 7
     columns = {"y2": y2, "plates": plates, "vref": np.full(time.size, VREF),
-               "supply": np.full(time.size, VDD), "v(lclk)": lclk}
+               "supply": np.full(time.size, VDD), "v(phi1)": phi1, "v(lclk)": lclk}
     for line, edge in enumerate(thresholds):
-        high = y2 > edge
+        high = code_y2 > edge
         if flip is not None and flip[1] == line:
-            high = np.where(level == flip[0], ~high, high)
+            high = np.where(code_level == flip[0], ~high, high)
         columns[f"v(q{line})"] = np.where(high, VDD, 0.0)
     with open(path, "w") as handle:
         handle.write(" time " + " ".join(columns) + "\n")
@@ -148,3 +154,52 @@ def test_post_fails_on_missing_or_garbled_record(tmp_path):
     text[500] = text[500].replace("e", "x", 1)
     (tmp_path / "flash_plates").write_text("\n".join(text))
     assert run_post("flash_plates_post.py", tmp_path)[0] != 0
+
+
+def test_output_timing_known_delays():
+    time = np.arange(0, 3 * PERIOD, 0.05e-9)
+    phase = time % PERIOD
+    # one line changes 30 ns into each cycle, another 34 ns into the second only
+    first = np.where((time // PERIOD) % 2 == 0, np.where(phase >= 30e-9, VDD, 0.0), np.where(phase >= 30e-9, 0.0, VDD))
+    second = np.where(time >= PERIOD + 34e-9, VDD, 0.0)
+    phi1 = np.arange(3) * PERIOD + 2e-9
+    lclk = phi1 + 25e-9
+    last, early = output_timing(time, [first, second], VDD / 2, phi1, lclk, PERIOD - 3e-9)
+    assert last[0] == pytest.approx(28e-9, abs=0.1e-9)
+    assert last[1] == pytest.approx(32e-9, abs=0.1e-9)
+    assert list(early) == [0, 0, 0]
+    # the same lines in the other order
+    assert output_timing(time, [second, first], VDD / 2, phi1, lclk, PERIOD - 3e-9)[0] == pytest.approx(last, nan_ok=True)
+
+
+def test_output_timing_counts_early_edges_and_quiet_cycles():
+    time = np.arange(0, 2 * PERIOD, 0.05e-9)
+    phase = time % PERIOD
+    # a glitch 10 to 12 ns into the first cycle, before its latch clock; nothing in the second
+    line = np.where((time < PERIOD) & (phase >= 10e-9) & (phase < 12e-9), VDD, 0.0)
+    phi1 = np.arange(2) * PERIOD + 2e-9
+    last, early = output_timing(time, [line], VDD / 2, phi1, phi1 + 25e-9, PERIOD - 3e-9)
+    assert list(early) == [2, 0]
+    assert last[0] == pytest.approx(10e-9, abs=0.1e-9)
+    assert np.isnan(last[1])
+
+
+def test_output_timing_rejects_bad_clocks():
+    time = np.arange(0, PERIOD, 0.05e-9)
+    line = np.zeros(time.size)
+    with pytest.raises(ValueError):
+        output_timing(time, [line], VDD / 2, [2e-9], [1e-9], 90e-9)
+    with pytest.raises(ValueError):
+        output_timing(time, [line], VDD / 2, [2e-9, 50e-9], [30e-9], 90e-9)
+    with pytest.raises(ValueError):
+        output_timing(time, [], VDD / 2, [2e-9], [30e-9], 90e-9)
+
+
+def test_post_times_the_code(tmp_path):
+    write_bench_record(tmp_path / "flash_plates", np.zeros(16))
+    code, figures = run_post("flash_plates_post.py", tmp_path)
+    assert code == 0
+    assert figures["lclk_delay_ns"] == pytest.approx(35.5, abs=0.3)
+    assert figures["t_delay_ns"] == pytest.approx(37.5, abs=0.3)
+    assert figures["t_after_lclk_ns"] == pytest.approx(2.0, abs=0.3)
+    assert figures["t_early_edges"] == 0

@@ -112,6 +112,8 @@ The make targets that simulate first make a Python environment in build/venv wit
 | zero | input | Makes the DAC units sample vcm instead of the input |
 | sel[11:0] | input | Butterfly selects from the randomizer |
 | trim[63:0] | input | Trim codes, unit j on trim[8j+7:8j]; code 128 is nominal |
-| t[6:0] | output | Thermometer code, valid from about 40 ns after phi1 rises until the next decision |
+| t[6:0] | output | Thermometer code, for about 20 fF a line. It changes just after the latch clock, up to about 50 ns after phi1 rises at the slow corners, and holds until the next decision, so read it in phase 2 |
+
+The latch clock rises 47.5 ns after phi1 at ss_hot, the slowest of the four corners, and 49.6 ns at ss, 85 C and 1.89 V (phases_timing). In flash_plates, where the phases block drives the flash itself with 100 fF on each t line, the latch clock comes 46.8 and 49.1 ns after phi1 at the same two points and the last edge of t[6:0] 48.7 and 50.4 ns (signoff sim of phases_timing and of flash_plates at ss_hot, and again with --at vdd=1.89, 2026-12-23). Rows t_delay and t_hold judge the code's timing at every corner.
 
 The randomizer (rtl/randomizer.sv) is a 24-bit register that shifts left with a zero in and folds in the constant 1D872B whenever a one leaves the top. Its select bits are the odd register bits. In mode off (0) the selects are zero, in mode on (1) the register steps on every phi1, and in mode calibrate (2) it steps once every 128 cycles.

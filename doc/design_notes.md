@@ -62,6 +62,7 @@ CI aims at 3.5 CPU-hours of simulation, so that it ends within 120 minutes on tw
 
 - **integ1 steps at the end of phase 1.** The voltage across Cint1 holds through phase 1 (0.01 mV per volt of y1 up to 185 ns) and then steps by about -0.6 mV per volt of y1 in the 10 ns in which p1 and p1d fall, at every corner. With the kept breakpoints it reads -0.69 to -0.72 mV/V at tt, against -0.56 mV/V with the first landing's steps and -0.67 mV/V with breakpoints every 0.25 ns from 183 to 189 ns, so the longer steps under-read a real step. It leaks about 0.07 % of y1 a cycle, within the DC row, and is left to the circuit work on integ1.
 - **An SR latch held at its balance point.** In the CI run of commit 9029009, mod_dc at ss_hot and 0.05 V failed: in cycle 41 after reset t4 sat at 1.197 V through the whole of phase 2, where the post script found no logic level. One time step of 0.73 ns (203.64 to 204.37 ns) crossed the fall of lclk, when the StrongARM resets and its SR latch must hold. The solver left the latch near its balance point, and the long steps that followed held it there, as an implicit method does with an unstable equilibrium when its steps are long against the latch's time constant. Two breakpoints 0.75 ns either side of lclk's fall, found by the same first run as the decision window, keep the steps across the reset short.
+- **SR latches flipped as the StrongARM reset.** mod_post now counts the edges of t[6:0] outside the decisions (30 to 60 ns into a cycle). At ss_hot and 0.05 V, with mismatch sample 4 (signoff sim, 2026-12-23), t3 flipped back to its previous value 205.3 ns into cycles 52 and 86 after reset, in phase 2, where DAC2 and the butterfly use it; the nominal run and samples 1 to 3 had none (640 cycles in all). A scratch copy of mod_cost at ss_hot without the randomizer showed the same in t1, with oa at 0 V and ob at vdda just before the reset, a latched StrongARM that no input can turn. The step across the reset was 0.56 ns between breakpoints 1.5 ns apart, and as oa rose within it the solver moved the SR latch to its other state. The reset breakpoints now come every 0.25 ns over the same 1.5 ns. On sample 4's run none of t's edges lies outside the decisions with 0.25, 0.375 or 0.5 ns, at 943.7, 919.0 and 907.6 iterations a cycle against 880.8; the shortest is kept. A copy of mod_cost at ss_hot with at most 1 ns steps, without the randomizer, had no such edge in its 11 cycles. Rows code_held, code_held_mismatch and code_held_sine judge it in every whole-modulator run.
 - **The narrow window needs its own lclk.** lclk rises 33.9 ns after the cycle starts at ff_cold, 38.3 ns at ss_cold and 40.1 ns at tt, and the first edge after the operating point comes 1.4 ns later than the rest, so the window is placed on the second edge.
 
 Side by side with the first landing's deck, `make cost` (16 timed cycles at 0.05 V) gave, in CPU seconds a simulated cycle:
@@ -228,6 +229,7 @@ The input moved by 2.198 mV, 1.099 times the source, against 1.0986 from the noi
 - **Flash thresholds off by more than 16 mV.** Kick-back from comparators far from their thresholds coupled through the shared sampling-plate nets. Neutralising dummies did not help and isolation switches starved the comparators' input common mode. An 800 fF capacitor across the sampling plates fixed it at tt (2 to 6 mV); ss_cold still reads 12.7 mV.
 - **The flash decided before its plates reached y2.** The 800 fF damping capacitor across the sampling plates is discharged every phase 2, and ota2 recharged it from p1d with about 14 uA a side at ss_cold, through 2 um switches with a time constant near 9 ns. When the latch clock rose, the plates were 268 mV short of y2 = 0.69 V at ss_cold and 71 to 79 mV short at the other corners, and 7 of the 112 decisions taken 20 mV beside a threshold were wrong at ss_cold (flash_plates, signoff sim at each corner). flash_thresholds drives y2 through 1 kohm and integ2_cycle reads y2 at the end of phase 2, so neither could see it. ota2 now has a 150 uA tail and 60 uA output branches (60 and 20 uA before), and the flash's sampling switches are 8 um wide. The plates then lie within 2.5 mV of y2 at ss_cold and 0.2 mV at the other corners, every decision is right, and flash_thresholds reads 6.1 mV at every corner. ota2 draws 288 uA at tt instead of 131 uA. With weaker ota2 currents the plate error at ss_cold was 21 mV (120 and 40 uA) and 8.2 mV (120 and 50 uA).
 - **Damping on y2 did not hold the plates.** With the capacitor across y2, where it is never reset, the plates settled before the latch clock, but the kick-back went undamped. The kick as the latches' tails turn on is over in about 0.25 ns, faster than a sampling switch can pass it, and it moved the plates by 31 mV at 0.69 V (flash_thresholds 22 mV at tt). In phase 2 the capacitor also loaded ota2, whose crossover fell from 20.9 to 6.2 MHz, and integ2_step read 18.2 mV at ss_hot. The damping stays on the plates, split into two halves facing opposite ways so that each plate carries one bottom plate.
+- **The flash's outputs seemed to change before the latch clock.** Timing t[6:0] from phi1 in flash_plates (ss_hot, signoff sim, 2026-12-23) found 18 edges of the t lines up to 3 ns before lclk began to rise, in 9 of the 16 cycles, one a pulse of t0 that the decision then undid. The StrongARM was still in reset (oa and ob within 21 mV of vdda), so the SR latches cannot have moved. In one step of 1.1 ns the solver had moved them to their other state: their nodes hold about 2 fC, below ngspice's charge tolerance, and steps of up to 5 ns let it jump between the latch's two solutions. With steps of at most 1 ns there is no such edge (chgtol 1e-16 gave the same at 1.5 times the CPU); the bench keeps 1 ns steps, 78 s of CPU at ss_hot against 62 s with 5 ns, side by side. The last edge then comes 48.7 ns after phi1 at ss_hot and 50.4 ns at ss, 85 C and 1.89 V, 1.3 to 1.9 ns after the latch clock, and rows t_delay and t_hold judge it at every corner.
 
 ## DAC, butterfly and phases
 
