@@ -63,7 +63,9 @@ def main():
     lclk = cycle_edges(time, data["v(lclk)"], half, starts, LCLK_WINDOW)
     if time[-1] < phi1[-1] + OUTPUT_SPAN:
         sys.exit(f"error: the record ends at {time[-1] * 1e9:.1f} ns, before the last cycle's code is timed")
-    last, early = output_timing(time, [data[f"v(q{line})"] for line in range(7)], half, phi1, lclk, OUTPUT_SPAN)
+    # An edge is early when it comes before lclk starts to rise (the level at which the plates are
+    # read): at ff_cold the latches decide about 0.2 ns before lclk reaches half supply.
+    last, early = output_timing(time, [data[f"v(q{line})"] for line in range(7)], half, phi1, edges, OUTPUT_SPAN)
     if np.all(np.isnan(last)):
         sys.exit("error: no t line changed in any cycle")
     for index, (delay, count) in enumerate(zip(last, early)):

@@ -92,3 +92,20 @@ def test_record_short_of_the_last_cycle_fails(tmp_path):
     keep = time < (4 + 15) * 390.625e-9 + 100e-9
     write_wrdata(path, "time", time[keep], {name: values[keep] for name, values in columns.items()})
     assert run_post("flash_plates_post.py", tmp_path)[0] != 0
+
+
+def test_a_decision_before_lclk_reaches_half_supply_is_not_early(tmp_path):
+    print("lclk ramps from 37 to 45 ns into each cycle and the latches switch at 40 ns, under half supply")
+    path = tmp_path / "flash_plates"
+    write_bench_record(path, np.zeros(16))
+    cycle = 390.625e-9
+
+    def ramp(time, columns):
+        phase = np.mod(time, cycle)
+        rising = np.clip((phase - 37e-9) / 8e-9, 0, 1) * 1.8
+        columns["v(lclk)"] = np.where(phase < 160e-9, rising, 0.0)
+    rewrite(path, ramp)
+    code, figures = run_post("flash_plates_post.py", tmp_path)
+    assert code == 0
+    assert figures["t_early_edges"] == 0
+    assert figures["t_after_lclk_ns"] < 0

@@ -229,7 +229,7 @@ The input moved by 2.198 mV, 1.099 times the source, against 1.0986 from the noi
 - **Flash thresholds off by more than 16 mV.** Kick-back from comparators far from their thresholds coupled through the shared sampling-plate nets. Neutralising dummies did not help and isolation switches starved the comparators' input common mode. An 800 fF capacitor across the sampling plates fixed it at tt (2 to 6 mV); ss_cold still reads 12.7 mV.
 - **The flash decided before its plates reached y2.** The 800 fF damping capacitor across the sampling plates is discharged every phase 2, and ota2 recharged it from p1d with about 14 uA a side at ss_cold, through 2 um switches with a time constant near 9 ns. When the latch clock rose, the plates were 268 mV short of y2 = 0.69 V at ss_cold and 71 to 79 mV short at the other corners, and 7 of the 112 decisions taken 20 mV beside a threshold were wrong at ss_cold (flash_plates, signoff sim at each corner). flash_thresholds drives y2 through 1 kohm and integ2_cycle reads y2 at the end of phase 2, so neither could see it. ota2 now has a 150 uA tail and 60 uA output branches (60 and 20 uA before), and the flash's sampling switches are 8 um wide. The plates then lie within 2.5 mV of y2 at ss_cold and 0.2 mV at the other corners, every decision is right, and flash_thresholds reads 6.1 mV at every corner. ota2 draws 288 uA at tt instead of 131 uA. With weaker ota2 currents the plate error at ss_cold was 21 mV (120 and 40 uA) and 8.2 mV (120 and 50 uA).
 - **Damping on y2 did not hold the plates.** With the capacitor across y2, where it is never reset, the plates settled before the latch clock, but the kick-back went undamped. The kick as the latches' tails turn on is over in about 0.25 ns, faster than a sampling switch can pass it, and it moved the plates by 31 mV at 0.69 V (flash_thresholds 22 mV at tt). In phase 2 the capacitor also loaded ota2, whose crossover fell from 20.9 to 6.2 MHz, and integ2_step read 18.2 mV at ss_hot. The damping stays on the plates, split into two halves facing opposite ways so that each plate carries one bottom plate.
-- **The flash's outputs seemed to change before the latch clock.** Timing t[6:0] from phi1 in flash_plates (ss_hot, signoff sim, 2026-12-23) found 18 edges of the t lines up to 3 ns before lclk began to rise, in 9 of the 16 cycles, one a pulse of t0 that the decision then undid. The StrongARM was still in reset (oa and ob within 21 mV of vdda), so the SR latches cannot have moved. In one step of 1.1 ns the solver had moved them to their other state: their nodes hold about 2 fC, below ngspice's charge tolerance, and steps of up to 5 ns let it jump between the latch's two solutions. With steps of at most 1 ns there is no such edge (chgtol 1e-16 gave the same at 1.5 times the CPU); the bench keeps 1 ns steps, 78 s of CPU at ss_hot against 62 s with 5 ns, side by side. The last edge then comes 48.7 ns after phi1 at ss_hot and 50.4 ns at ss, 85 C and 1.89 V, 1.3 to 1.9 ns after the latch clock, and rows t_delay and t_hold judge it at every corner.
+- **The flash's outputs seemed to change before the latch clock.** Timing t[6:0] from phi1 in flash_plates (ss_hot, signoff sim, 2026-12-23) found 18 edges of the t lines up to 3 ns before lclk began to rise, in 9 of the 16 cycles, one a pulse of t0 that the decision then undid. The StrongARM was still in reset (oa and ob within 21 mV of vdda), so the SR latches cannot have moved. In one step of 1.1 ns the solver had moved them to their other state: their nodes hold about 2 fC, below ngspice's charge tolerance, and steps of up to 5 ns let it jump between the latch's two solutions. With steps of at most 1 ns there is no such edge (chgtol 1e-16 gave the same at 1.5 times the CPU); the bench keeps 1 ns steps, 78 s of CPU at ss_hot against 62 s with 5 ns, side by side. The last edge then comes 48.7 ns after phi1 at ss_hot and 50.4 ns at ss, 85 C and 1.89 V, 1.3 to 1.9 ns after the latch clock, and rows t_delay and t_hold judge it at every corner. At ff_cold the latches switch about 0.2 ns before lclk reaches half supply, and the first count took those 7 edges for early ones (CI run of commit d8e5803); an edge now counts as early only before lclk starts to rise (10 % of the supply, where the plates are read).
 
 ## DAC, butterfly and phases
 
