@@ -15,7 +15,7 @@ Both integrators delay, so the noise transfer is (1 - z^-1)^2 and the signal tra
 
 ## Results
 
-Figures come from the CI run of 2026-12-22 on a clean clone of commit 341a671 (`.ci/run` with an empty HOME, 37 minutes alone on this machine, 4.6 CPU-hours), which ended SIGNOFF OPEN with every failing item on the pending list. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
+Figures come from the CI run of 2026-12-23 on a clean clone of commit 7bd39c9 (`.ci/run` with an empty HOME, 67 minutes alone on this machine, 8.3 CPU-hours), which ended SIGNOFF OPEN with every failing item on the pending list. The machine was slower that day: the twelve supply_rejection runs, whose decks had not changed, took 1.7 CPU-hours against 1.0 on 2026-12-22. "Schematic" means the transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted yet. Each figure is the worst over the corners that the row names (tt, ss_cold, ss_hot, ff_cold), with that corner.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
@@ -29,9 +29,9 @@ Figures come from the CI run of 2026-12-22 on a clean clone of commit 341a671 (`
 | trim_span | at least 4 sigma | 8.79 sigma | ff_cold | schematic |
 | bias_startup | 0.95 to 1.05 | met at every corner | | schematic |
 | sine_amplitude (-6 dBFS, 20 kHz, 256 cycles) | at most 0.3 dB | 0.0008 dB | tt | schematic against the ideal loop |
-| model_agreement (y1 RMS) | at most 10 % | 0.14 % | tt | schematic against the ideal loop |
-| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.27 % | -0.6 V at ss_hot | schematic |
-| dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.09 % | tt | schematic with the kit's mismatch |
+| model_agreement (y1 RMS) | at most 10 % | 0.10 % | tt | schematic against the ideal loop |
+| dc_code (-0.6, 0.05 and 0.85 V) | at most 0.5 % | 0.31 % | 0.05 V at ss_cold | schematic |
+| dc_code_mismatch (0.05 V, 4 samples at tt) | at most 0.5 % | 0.13 % | tt | schematic with the kit's mismatch |
 | power | at most 2.8 mW | 1.51 mW | tt | schematic, logic on standard cells in a run of its own |
 | logic_bench, logic_checks, logic_reset | 0 failures, 1,000 checks, 0 unknown | 0, 6,760, 0 | | RTL in Icarus |
 | sndr, thd_trimmed, thd_seeds | | not built yet | | model |
@@ -56,8 +56,11 @@ The project's own rows, from the same run:
 | vcmi | 0.2 to 0.4 V | 0.238 to 0.326 V | |
 | integ2_step | at most 10 mV | 3.8 mV | ss_hot |
 | flash_thresholds | at most 16 mV | 6.1 mV | ss_cold |
-| flash_plates (plates against y2 at the latch clock) | at most 4 mV | 1.4 mV | ss_cold |
+| flash_plates (plates against y2 at the latch clock) | at most 4 mV | 1.5 mV | ss_cold |
 | flash_decisions (20 mV beside each threshold) | 0 | 0 | every corner |
+| t_delay (last edge of t[6:0] after phi1 rises, 100 fF a line) | at most 55 ns | 48.7 ns | ss_hot |
+| t_hold (edges of t[6:0] between phi1 and the latch clock) | 0 | 0 | every corner |
+| code_held, code_held_mismatch, code_held_sine (edges of t[6:0] outside the decisions in the whole-modulator runs) | 0 | 0 | every run |
 | flash_mismatch (8 mismatch samples at tt) | at most 48 mV | 20.0 mV | sample 3 |
 | flash_mismatch_sigma (stretch, printed only) | | 9.3 mV | |
 | trim_bits, dac1_trim_order | 0 | 0 | every corner |
@@ -69,7 +72,7 @@ The project's own rows, from the same run:
 
 doc/crossings.md gives the block benches at the crossings (`make crossings`). doc/modulator_tt.png shows the code and spectrum of that run's mod_sine record; scripts/plot_code.py made it.
 
-The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 855 to 917 iterations at tt, 972 to 986 at ss_cold and 1,059 to 1,067 at ff_cold on 1,222 MOSFETs (1.04 to 1.30 million MOSFET evaluations a cycle), and the 18 whole-modulator runs took 3.1 of its 4.6 CPU-hours.
+The rows that are not met yet, and the parts not built yet, are listed in signoff/pending, which `make test` prints. One of them is the cost of simulation (cycle_cost). Each whole-modulator run prints its Newton iterations and MOSFET evaluations a cycle beside its CPU, because CPU seconds move by up to 2.5 times with the machine and the hour. In the CI run above a cycle took 911 to 979 iterations at tt, 1,032 to 1,049 at ss_cold, 942 to 978 at ss_hot and 1,112 to 1,129 at ff_cold on 1,222 MOSFETs (1.11 to 1.38 million MOSFET evaluations a cycle), about 6 % more than on 2026-12-22 because the latches' reset now has breakpoints every 0.25 ns, and the 17 mod_dc and mod_sine runs took 5.6 of its 8.3 CPU-hours.
 
 ## Using it
 

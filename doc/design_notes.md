@@ -62,7 +62,7 @@ CI aims at 3.5 CPU-hours of simulation, so that it ends within 120 minutes on tw
 
 - **integ1 steps at the end of phase 1.** The voltage across Cint1 holds through phase 1 (0.01 mV per volt of y1 up to 185 ns) and then steps by about -0.6 mV per volt of y1 in the 10 ns in which p1 and p1d fall, at every corner. With the kept breakpoints it reads -0.69 to -0.72 mV/V at tt, against -0.56 mV/V with the first landing's steps and -0.67 mV/V with breakpoints every 0.25 ns from 183 to 189 ns, so the longer steps under-read a real step. It leaks about 0.07 % of y1 a cycle, within the DC row, and is left to the circuit work on integ1.
 - **An SR latch held at its balance point.** In the CI run of commit 9029009, mod_dc at ss_hot and 0.05 V failed: in cycle 41 after reset t4 sat at 1.197 V through the whole of phase 2, where the post script found no logic level. One time step of 0.73 ns (203.64 to 204.37 ns) crossed the fall of lclk, when the StrongARM resets and its SR latch must hold. The solver left the latch near its balance point, and the long steps that followed held it there, as an implicit method does with an unstable equilibrium when its steps are long against the latch's time constant. Two breakpoints 0.75 ns either side of lclk's fall, found by the same first run as the decision window, keep the steps across the reset short.
-- **SR latches flipped as the StrongARM reset.** mod_post now counts the edges of t[6:0] outside the decisions (30 to 60 ns into a cycle). At ss_hot and 0.05 V, with mismatch sample 4 (signoff sim, 2026-12-23), t3 flipped back to its previous value 205.3 ns into cycles 52 and 86 after reset, in phase 2, where DAC2 and the butterfly use it; the nominal run and samples 1 to 3 had none (640 cycles in all). A scratch copy of mod_cost at ss_hot without the randomizer showed the same in t1, with oa at 0 V and ob at vdda just before the reset, a latched StrongARM that no input can turn. The step across the reset was 0.56 ns between breakpoints 1.5 ns apart, and as oa rose within it the solver moved the SR latch to its other state. The reset breakpoints now come every 0.25 ns over the same 1.5 ns. On sample 4's run none of t's edges lies outside the decisions with 0.25, 0.375 or 0.5 ns, at 943.7, 919.0 and 907.6 iterations a cycle against 880.8; the shortest is kept. A copy of mod_cost at ss_hot with at most 1 ns steps, without the randomizer, had no such edge in its 11 cycles. Rows code_held, code_held_mismatch and code_held_sine judge it in every whole-modulator run.
+- **SR latches flipped as the StrongARM reset.** mod_post now counts the edges of t[6:0] outside the decisions (30 to 60 ns into a cycle). At ss_hot and 0.05 V, with mismatch sample 4 (signoff sim, 2026-12-23), t3 flipped back to its previous value 205.3 ns into cycles 52 and 86 after reset, in phase 2, where DAC2 and the butterfly use it; the nominal run and samples 1 to 3 had none (640 cycles in all). A scratch copy of mod_cost at ss_hot without the randomizer showed the same in t1, with oa at 0 V and ob at vdda just before the reset, a latched StrongARM that no input can turn. The step across the reset was 0.56 ns between breakpoints 1.5 ns apart, and as oa rose within it the solver moved the SR latch to its other state. The reset breakpoints now come every 0.25 ns over the same 1.5 ns. On sample 4's run none of t's edges lies outside the decisions with 0.25, 0.375 or 0.5 ns, at 943.7, 919.0 and 907.6 iterations a cycle against 880.8; the shortest is kept. A copy of mod_cost at ss_hot with at most 1 ns steps, without the randomizer, had no such edge in its 11 cycles. Rows code_held, code_held_mismatch and code_held_sine judge it in every whole-modulator run. In the CI run of commit 7bd39c9 (2026-12-23) no whole-modulator run had such an edge, a cycle took about 6 % more iterations than in that of 341a671 (tt 911 to 979 against 855 to 917), and dc_code read 0.045 % at -0.6 V at ss_hot against 0.27 % before, with 0.31 % at 0.05 V at ss_cold now the worst; whether the earlier figure carried flipped decisions was not checked.
 - **The narrow window needs its own lclk.** lclk rises 33.9 ns after the cycle starts at ff_cold, 38.3 ns at ss_cold and 40.1 ns at tt, and the first edge after the operating point comes 1.4 ns later than the rest, so the window is placed on the second edge.
 
 Side by side with the first landing's deck, `make cost` (16 timed cycles at 0.05 V) gave, in CPU seconds a simulated cycle:
