@@ -1,7 +1,7 @@
 # Clocked samples of transient waveforms
 import numpy as np
 
-from measure.edges import crossings
+from measure.edges import all_edges
 
 
 def sample_at(time, values, instants):
@@ -62,12 +62,7 @@ def stray_edges(time, bits, vdd, starts, window, period):
     early, late = window
     if not 0 <= early < late < period:
         raise ValueError("the window must lie inside the cycle")
-    if not bits:
-        raise ValueError("no bit waveforms")
-    edges = np.sort(np.concatenate([
-        np.concatenate([crossings(time, waveform, vdd / 2, rising=True),
-                        crossings(time, waveform, vdd / 2, rising=False)])
-        for waveform in bits]))
+    edges = all_edges(time, bits, vdd / 2)
     counts = []
     for start in np.asarray(starts, dtype=float):
         offset = edges[(edges >= start) & (edges < start + period)] - start

@@ -105,3 +105,12 @@ def phase_timing(time, waves, vdd):
         "skew_max_ns": max(abs(value) for value in skews) * 1e9,
         "edge_max_ns": max(transitions) * 1e9,
     }
+
+
+def all_edges(time, waves, level):
+    """Every crossing of level by any of the waveforms, rising or falling, in time order."""
+    if not waves:
+        raise ValueError("no waveforms")
+    return np.sort(np.concatenate([
+        np.concatenate([crossings(time, wave, level, rising=True), crossings(time, wave, level, rising=False)])
+        for wave in waves]))

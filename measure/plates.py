@@ -2,7 +2,7 @@
 import numpy as np
 
 from measure.decisions import THRESHOLDS
-from measure.edges import crossings
+from measure.edges import all_edges, crossings
 
 
 def cycle_edges(time, lclk, level, starts, window):
@@ -82,11 +82,7 @@ def output_timing(time, lines, level, phi1_edges, lclk_edges, span):
         raise ValueError("one phi1 and one latch clock edge a cycle needed")
     if not span > 0 or np.any(lclk_edges <= phi1_edges) or np.any(lclk_edges >= phi1_edges + span):
         raise ValueError("each latch clock edge must fall within its cycle's span")
-    if not lines:
-        raise ValueError("no output lines")
-    edges = np.sort(np.concatenate([
-        np.concatenate([crossings(time, wave, level, rising=True), crossings(time, wave, level, rising=False)])
-        for wave in lines]))
+    edges = all_edges(time, lines, level)
     last, early = [], []
     for phi1, lclk in zip(phi1_edges, lclk_edges):
         inside = edges[(edges >= phi1) & (edges < phi1 + span)]

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import crossings, phase_timing
+from measure.edges import all_edges, crossings, phase_timing
 
 VDD = 1.8
 PERIOD = 390.625e-9
@@ -110,3 +110,14 @@ def test_flat_wave_fails():
     waves["lclk"] = np.zeros_like(time)
     with pytest.raises(ValueError):
         phase_timing(time, waves, VDD)
+
+
+def test_all_edges_of_several_lines_in_time_order():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    first = np.where((time >= 20e-9) & (time < 60e-9), 1.8, 0.0)
+    second = np.where(time >= 40e-9, 1.8, 0.0)
+    edges = all_edges(time, [first, second], 0.9)
+    assert edges == pytest.approx([20e-9, 40e-9, 60e-9], abs=0.1e-9)
+    assert all_edges(time, [second, first], 0.9) == pytest.approx(edges)
+    with pytest.raises(ValueError):
+        all_edges(time, [], 0.9)

@@ -13,6 +13,19 @@ def rewrite(path, change):
     write_wrdata(path, "time", time, columns)
 
 
+CYCLE = 390.625e-9
+
+
+def edited_figures(tmp_path, change):
+    """The post script's figures on a fresh record that change has edited; the script must succeed."""
+    path = tmp_path / "flash_plates"
+    write_bench_record(path, np.zeros(16))
+    rewrite(path, change)
+    code, figures = run_post("flash_plates_post.py", tmp_path)
+    assert code == 0
+    return figures
+
+
 def test_level_off_target_fails(tmp_path):
     print("y2 held 10 mV off its target from the fifth level on")
     path = tmp_path / "flash_plates"
@@ -60,28 +73,18 @@ def test_missing_latch_clock_fails(tmp_path):
 
 def test_early_and_late_output_edges(tmp_path):
     print("t2 pulses high 10 to 14 ns into the eighth decision's cycle, before its latch clock")
-    path = tmp_path / "flash_plates"
-    write_bench_record(path, np.zeros(16))
-    cycle = 390.625e-9
 
     def glitch(time, columns):
-        phase = time - (4 + 7) * cycle
+        phase = time - (4 + 7) * CYCLE
         columns["v(q2)"] = np.where((phase >= 10e-9) & (phase < 14e-9), 1.8, columns["v(q2)"])
-    rewrite(path, glitch)
-    code, figures = run_post("flash_plates_post.py", tmp_path)
-    assert code == 0
-    assert figures["t_early_edges"] == 2
+    assert edited_figures(tmp_path, glitch)["t_early_edges"] == 2
 
     print("t6 changes again 300 ns into the same cycle")
-    write_bench_record(path, np.zeros(16))
 
     def late(time, columns):
-        phase = time - (4 + 7) * cycle
-        columns["v(q6)"] = np.where((phase >= 300e-9) & (phase < cycle), 1.8 - columns["v(q6)"], columns["v(q6)"])
-    rewrite(path, late)
-    code, figures = run_post("flash_plates_post.py", tmp_path)
-    assert code == 0
-    assert figures["t_delay_ns"] > 290
+        phase = time - (4 + 7) * CYCLE
+        columns["v(q6)"] = np.where((phase >= 300e-9) & (phase < CYCLE), 1.8 - columns["v(q6)"], columns["v(q6)"])
+    assert edited_figures(tmp_path, late)["t_delay_ns"] > 290
 
 
 def test_record_short_of_the_last_cycle_fails(tmp_path):
@@ -89,23 +92,18 @@ def test_record_short_of_the_last_cycle_fails(tmp_path):
     path = tmp_path / "flash_plates"
     write_bench_record(path, np.zeros(16))
     time, columns = read_wrdata(path)
-    keep = time < (4 + 15) * 390.625e-9 + 100e-9
+    keep = time < (4 + 15) * CYCLE + 100e-9
     write_wrdata(path, "time", time[keep], {name: values[keep] for name, values in columns.items()})
     assert run_post("flash_plates_post.py", tmp_path)[0] != 0
 
 
 def test_a_decision_before_lclk_reaches_half_supply_is_not_early(tmp_path):
     print("lclk ramps from 37 to 45 ns into each cycle and the latches switch at 40 ns, under half supply")
-    path = tmp_path / "flash_plates"
-    write_bench_record(path, np.zeros(16))
-    cycle = 390.625e-9
 
     def ramp(time, columns):
-        phase = np.mod(time, cycle)
+        phase = np.mod(time, CYCLE)
         rising = np.clip((phase - 37e-9) / 8e-9, 0, 1) * 1.8
         columns["v(lclk)"] = np.where(phase < 160e-9, rising, 0.0)
-    rewrite(path, ramp)
-    code, figures = run_post("flash_plates_post.py", tmp_path)
-    assert code == 0
+    figures = edited_figures(tmp_path, ramp)
     assert figures["t_early_edges"] == 0
     assert figures["t_after_lclk_ns"] < 0
